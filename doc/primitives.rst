@@ -107,8 +107,54 @@ ff_cold    0.095 %             20.006 uA
 
 At ss_hot the error grows below 0.5 V (-0.59 % at 0.45 V), the compliance
 edge. With 30 mismatch samples at tt, run for information only, the sigma of
-Iout was 0.43 uA (2.1 %). A charge pump built from these unit sizes would
-miss its 2 % UP and DN matching, so its mirrors need larger units.
+Iout was 0.43 uA (2.1 %), and 2.9 % at the charge pump's 6 uA. These units
+are in weak inversion at 3 uA each, so their gm / Id of about 20 /V
+multiplies the threshold mismatch.
+
+The charge pump's mirrors therefore use units of 8 um length, which raise
+the overdrive at 6 uA and quadruple the gate area:
+gavel_current_mirror_n_w4_l8_r1_cl1 for DN and
+gavel_current_mirror_p_w8_l8_r1_cl1 for UP, both with 1 um cascodes. The
+pair bench forces 6 uA into each input, biases each cascode gate from a
+diode of about a quarter of one side's W/L, holds both outputs at VCTRL
+and sweeps it from 0.5 V to 1.2 V. It prints each mirror's largest error
+over that range, each mirror's signed error at 0.85 V, and the signed
+UP minus DN current of largest magnitude, which times the PFD's 0.7 ns
+reset overlap is the static phase offset. The nominal figures are given in
+the table below (``signoff sim signoff/primitives.toml mirror_pair`` at
+each corner).
+
+=========  ==============  ==============  ==================
+corner     DN error        UP error        phase offset
+=========  ==============  ==============  ==================
+tt         0.023 %         0.019 %         -0.28 ps
+ss_hot     0.064 %         0.028 %         0.45 ps
+ff_cold    0.029 %         0.025 %         -0.37 ps
+=========  ==============  ==============  ==================
+
+The same runs with 30 fixed-seed samples at each corner gave the spreads in
+the table below. The rows hold the mean and 3 sigma of each mirror within
+3.0 % and of the phase offset within 30 ps. 30 ps over 0.7 ns is 4.3 % of
+UP and DN mismatch, and 3.0 % is that shared in quadrature by two mirrors.
+
+=========  ==============  ==============  ==============  ===================
+corner     DN sigma        UP sigma        UP - DN sigma   offset, 3 sigma
+=========  ==============  ==============  ==============  ===================
+tt         0.54 %          0.51 %          0.76 %          16.8 ps
+ss_hot     0.45 %          0.45 %          0.67 %          14.8 ps
+ff_cold    0.66 %          0.58 %          0.90 %          19.7 ps
+=========  ==============  ==============  ==============  ===================
+
+Units of half the length (w 4 l 4 and w 8 l 4) gave 1.35 % of UP minus DN
+sigma at 0.9 V at tt, 30 samples, in a scratch copy of this bench with bias
+diodes scaled to those units. That is about 28 ps at 3 sigma, so the row
+leaves no room for shorter units.
+
+Hand check of the DN sigma at tt: one side is two 4 um by 8 um units, so the
+kit's threshold constant of 3.356 mV um with its size factor of 1.18 gives
+0.70 mV of sigma between the two sides. A single nfet of 8 um by 8 um at
+6 uA has gm / Id of 8.8 /V in an operating-point run, which predicts
+0.62 % against the 0.54 % of the bench.
 
 Hand checks: on the plain PMOS mirror of ratio 2, lambda from one device
 (0.068 /V) predicts +1.07 %, -0.80 % and -2.66 % at an output of 0.3, 0.6

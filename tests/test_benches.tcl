@@ -86,6 +86,33 @@ test mirror_missing_cell {
 }
 
 # ------------------------------------------------------------------------------
+# Mirror pair
+# ------------------------------------------------------------------------------
+
+# One mirror of each fixture is 2 % high at 0.85 V with a slope of 5 %/V, the
+# other 1 % low. Over 0.5 V to 1.2 V the sloped one is worst at 1.2 V with
+# 3.75 %, and Iup - Idn is -4.75 % (DN worse) or +4.75 % (UP worse) there,
+# which is 33.25 ps over 0.7 ns, just past the 30 ps row.
+test mirror_pair_either_side {
+    foreach {fixture sign} {pair_dn_worse -1 pair_up_worse 1} {
+        set figures [bench_figures bench/mirror_pair.sp tests/cases/bench/$fixture.spice \
+            {dn_error_pct up_error_pct dn_offset_pct up_offset_pct updn_pct spo_ps}]
+        set sloped [expr {$sign < 0 ? "dn" : "up"}]
+        set flat [expr {$sign < 0 ? "up" : "dn"}]
+        check {abs([dict get $figures ${sloped}_error_pct] - 3.75) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures ${flat}_error_pct] - 1.0) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures ${sloped}_offset_pct] - 2.0) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures ${flat}_offset_pct] + 1.0) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures updn_pct] - $sign * 4.75) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures spo_ps] - $sign * 33.25) < 1e-2} "$fixture $figures"
+    }
+}
+
+test mirror_pair_missing_cell {
+    must_fail {bench_figures bench/mirror_pair.sp tests/cases/bench/mirror_high_end.spice {spo_ps}} "*"
+}
+
+# ------------------------------------------------------------------------------
 # MIM ratio
 # ------------------------------------------------------------------------------
 

@@ -116,11 +116,12 @@ test pair_garbled {
 test mirror_limits {
     gavel::current_mirror_params -w 0.42 -l 0.15 -ratio 1 -cascode 0
     gavel::current_mirror_params -w 8 -l 2 -ratio 4 -cascode 1 -cl 1
+    gavel::current_mirror_params -w 8 -l 8 -ratio 1 -cascode 1 -cl 1
     gavel::current_mirror_params -cascode 1 -cl 0.15
     must_fail {gavel::current_mirror_params -w 0.415} "*w 0.415 is outside*"
     must_fail {gavel::current_mirror_params -w 8.005} "*w 8.005 is outside*"
     must_fail {gavel::current_mirror_params -l 0.145} "*l 0.145 is outside*"
-    must_fail {gavel::current_mirror_params -l 2.005} "*l 2.005 is outside*"
+    must_fail {gavel::current_mirror_params -l 8.005} "*l 8.005 is outside*"
     must_fail {gavel::current_mirror_params -ratio 0} "*ratio 0 is outside*"
     must_fail {gavel::current_mirror_params -ratio 5} "*ratio 5 is outside*"
     must_fail {gavel::current_mirror_params -cascode 1 -cl 0.145} "*cl 0.145 is outside*"

@@ -25,6 +25,8 @@ set sweep {
     current_mirror  {-type p -w 2 -l 0.5 -ratio 2 -cascode 0}
     current_mirror  {-type p -w 0.42 -l 0.15 -ratio 2 -cascode 1 -cl 0.15}
     current_mirror  {-type p -w 8 -l 2 -ratio 4 -cascode 1 -cl 1}
+    current_mirror  {-type n -w 4 -l 8 -ratio 1 -cascode 1 -cl 1}
+    current_mirror  {-type p -w 8 -l 8 -ratio 1 -cascode 1 -cl 1}
     mim_array       {-unit_ff 9.25 -units 2 -count 2 -dummies 0}
     mim_array       {-unit_ff 16.25 -units 8 -count 3 -dummies 1}
     mim_array       {-unit_ff 200 -units 4 -count 4 -dummies 1}

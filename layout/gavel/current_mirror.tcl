@@ -23,7 +23,7 @@ proc gavel::current_mirror_params {args} {
     set proc gavel::current_mirror
     check_choice $proc type $option(-type) {n p}
     check_range $proc w $option(-w) 0.42 8.0
-    check_range $proc l $option(-l) 0.15 2.0
+    check_range $proc l $option(-l) 0.15 8.0
     check_integer $proc ratio $option(-ratio) 1 4
     check_choice $proc cascode $option(-cascode) {0 1}
     if {$option(-cl) eq ""} {
