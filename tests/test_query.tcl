@@ -93,6 +93,23 @@ proc fixed_node {name args} {
     return $name
 }
 
+# Outline rects of the resistors of array_records: body and both heads
+proc array_outlines {} {
+    set rects {}
+    foreach x {0 166 332 498 664 830} {
+        lappend rects [list ppolyres $x 0 [expr {$x + 70}] 168] \
+            [list xpolycontact $x -60 [expr {$x + 70}] 0] [list xpolycontact $x 168 [expr {$x + 70}] 228]
+    }
+    return $rects
+}
+
+# Channel of a MOSFET with its source and drain diffusion
+proc fet_outline {type x y {w 10} {l 10}} {
+    return [list [list ${type}mos $x $y [expr {$x + $l}] [expr {$y + $w}]] \
+        [list ${type}diff [expr {$x - 8}] $y $x [expr {$y + $w}]] \
+        [list ${type}diff [expr {$x + $l}] $y [expr {$x + $l + 8}] [expr {$y + $w}]]]
+}
+
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
@@ -225,6 +242,79 @@ test query_capacitor_groups {
     check {[matched_names $devices {T1 B1 T2 B2}] eq {{C(T1,B1) C(T2,B2)}}}
 }
 
+test query_port_kinds {
+    check {[query::port_kinds {A VSS B}] eq {ground VSS supply {}}}
+    check {[query::port_kinds {VDD A}] eq {ground {} supply VDD}}
+    check {[query::port_kinds {VDD VSS}] eq {ground VSS supply VDD}}
+    check {[query::port_kinds {GND vss}] eq {ground {} supply {}}}
+}
+
+# Pair sides are found by their common source, whatever their sizes, and a
+# one-step difference in width fails while the centroids and dummies are
+# still checked
+test query_pair_size_step {
+    set ports {INP INN DP DN S VSS}
+    set lines {}
+    foreach {x gate drain w} {0 VSS VSS 200 100 INP DP 200 200 INN DN 201 300 INN DN 201 400 INP DP 200 500 VSS VSS 200} {
+        lappend lines [ext_fet n $x $gate $drain S -w $w]
+    }
+    lset lines 0 [ext_fet n 0 VSS VSS VSS]
+    lset lines 5 [ext_fet n 500 VSS VSS VSS]
+    set devices [devices_of $ports $lines]
+    check {[matched_names $devices $ports] eq {{G(INN)SD(DN,S) G(INP)SD(DP,S)}}}
+    set faults [query::check_sizes $devices $ports]
+    check {[llength $faults] == 1} $faults
+    check {[lindex $faults 0] eq "size: G(INP)SD(DP,S) is sky130_fd_pr__nfet_01v8 w=1 l=0.15,\
+        not sky130_fd_pr__nfet_01v8 w=1.005 l=0.15 as G(INN)SD(DN,S)"} $faults
+    check {[query::check_centroids $devices $ports] eq ""}
+
+    # the same pair with one side moved and its right dummy gone
+    lset lines 4 [ext_fet n 402 INP DP S]
+    set devices [devices_of $ports [lrange $lines 0 4]]
+    check {[string match "centroid: *G(INP)SD(DP,S) is off G(INN)SD(DN,S) by dx=5.00 nm*" \
+        [lindex [query::check_centroids $devices $ports] 0]]}
+    check {[string match "dummy: *right end*G(INP)SD(DP,S)*" [lindex [query::check_dummies $devices $ports] 0]]}
+}
+
+# Mirror units share their gate, so a length step in one unit fails
+test query_mirror_size_step {
+    set ports {IN OUT VSS}
+    set devices [devices_of $ports [list [ext_fet n 0 VSS VSS VSS] [ext_fet n 100 IN IN VSS] \
+        [ext_fet n 200 IN OUT VSS -l 31] [ext_fet n 300 IN OUT VSS -l 31] [ext_fet n 400 VSS VSS VSS]]]
+    check {[llength [matched_names $devices $ports]] == 1}
+    set faults [query::check_sizes $devices $ports]
+    check {[string match "size: G(IN)SD(OUT,VSS) is *l=0.155, not *l=0.15 as G(IN)SD(IN,VSS)" \
+        [lindex $faults 0]]} $faults
+}
+
+# Capacitor and resistor groups sharing a row form one set
+test query_row_size_step {
+    set devices [devices_of {T1 B1 T2 B2} [list [ext_cap 0 0 T1 B1] [ext_cap 100 0 T2 B2] \
+        [ext_cap 200 0 T2 B2] [ext_cap 300 0 T1 B1]]]
+    check {[query::check_sizes $devices {T1 B1 T2 B2}] eq ""}
+    set lines [list [ext_cap 0 0 T1 B1] [ext_cap 100 0 T2 B2] [ext_cap 200 0 T2 B2] [ext_cap 300 0 T1 B1]]
+    lset lines 1 [string map {w=400 w=401} [lindex $lines 1]]
+    lset lines 2 [string map {w=400 w=401} [lindex $lines 2]]
+    set faults [query::check_sizes [devices_of {T1 B1 T2 B2} $lines] {T1 B1 T2 B2}]
+    check {[string match "size: C(T2,B2) is *w=2.005 l=2, not *w=2 l=2 as C(T1,B1)" [lindex $faults 0]]} $faults
+    set lines [list [ext_res 0 A1 a] [ext_res 10 B1 b -l 169] [ext_res 20 B2 b -l 169] [ext_res 30 A2 a]]
+    set faults [query::check_sizes [devices_of {A1 A2 B1 B2} $lines] {A1 A2 B1 B2}]
+    check {[string match "size: R(B1,B2) is *l=0.845, not *l=0.84 as R(A1,A2)" [lindex $faults 0]]} $faults
+}
+
+# Unequal steps from the reference are all reported, in either device order
+test query_size_orders {
+    set ports {IN O1 O2 VSS}
+    set lines [list [ext_fet n 0 IN IN VSS] [ext_fet n 100 IN IN VSS] [ext_fet n 200 IN O1 VSS -w 201] \
+        [ext_fet n 300 IN O2 VSS -w 203]]
+    set forward [query::check_sizes [devices_of $ports $lines] $ports]
+    set backward [query::check_sizes [devices_of $ports [lreverse $lines]] $ports]
+    check {[llength $forward] == 2} $forward
+    check {$forward eq $backward} "$forward / $backward"
+    check {[string match "size: G(IN)SD(O1,VSS) is *w=1.005*" [lindex $forward 0]]} $forward
+    check {[string match "size: G(IN)SD(O2,VSS) is *w=1.015*" [lindex $forward 1]]} $forward
+}
+
 # Cascode mirror: each unit a mirror finger under a cascode finger, joined by
 # a node of its own, so the stacks, not the fingers, are the units
 test query_stacks {
@@ -332,6 +422,130 @@ test query_dummies_each_row {
     check {[llength $faults] == 1 && [string match "*y=3.5 um*right end*" [lindex $faults 0]]} $faults
 }
 
+# Row of pair units at the given x positions with dummies at others, all
+# at y = 0
+proc pair_row {units dummies} {
+    set lines {}
+    foreach x $dummies {
+        lappend lines [ext_fet n $x VSS VSS VSS]
+    }
+    set side 0
+    foreach x $units {
+        set name [lindex {P N} [expr {($side + 1) / 2 % 2}]]
+        lappend lines [ext_fet n $x IN$name D$name S]
+        incr side
+    }
+    return $lines
+}
+
+set pair_ports {INP INN DP DN S VSS}
+
+# A dummy exactly one pitch from the end unit passes, one step further fails
+test query_dummy_pitch {
+    global pair_ports
+    set units {100 200 300 400}
+    check {[query::check_dummies [devices_of $pair_ports [pair_row $units {0 500}]] $pair_ports] eq ""}
+    set faults [query::check_dummies [devices_of $pair_ports [pair_row $units {0 501}]] $pair_ports]
+    check {[llength $faults] == 1} $faults
+    check {[string match "dummy: *y=0 um has its right dummy 0.505 um from the end unit at x=2 um,\
+        more than the device pitch of 0.5 um" [lindex $faults 0]]} $faults
+    set faults [query::check_dummies [devices_of $pair_ports [pair_row $units {-1 500}]] $pair_ports]
+    check {[llength $faults] == 1 && [string match "*left dummy 0.505 um*" [lindex $faults 0]]} $faults
+}
+
+# The nearest dummy counts, in either device order
+test query_dummy_nearest_orders {
+    global pair_ports
+    set units {100 200 300 400}
+    foreach dummies {{0 500 900} {900 500 0}} {
+        check {[query::check_dummies [devices_of $pair_ports [pair_row $units $dummies]] $pair_ports] eq ""}
+        set lines [lreverse [pair_row $units $dummies]]
+        check {[query::check_dummies [devices_of $pair_ports $lines] $pair_ports] eq ""}
+    }
+    foreach dummies {{0 502 900} {900 502 0}} {
+        foreach lines [list [pair_row $units $dummies] [lreverse [pair_row $units $dummies]]] {
+            set faults [query::check_dummies [devices_of $pair_ports $lines] $pair_ports]
+            check {[llength $faults] == 1 && [string match "*right dummy 0.51 um*" [lindex $faults 0]]} $faults
+        }
+    }
+}
+
+# The pitch is the largest step between neighbouring units, so a row with
+# a wide middle step allows that step at its ends, in either order
+test query_dummy_widest_step {
+    global pair_ports
+    foreach {units dummies good} {
+            {100 200 350 450} {0 600} 1
+            {100 200 350 450} {0 601} 0
+            {100 250 350 450} {-50 600} 1
+            {100 250 350 450} {-51 600} 0} {
+        foreach lines [list [pair_row $units $dummies] [lreverse [pair_row $units $dummies]]] {
+            set faults [query::check_dummies [devices_of $pair_ports $lines] $pair_ports]
+            check {[llength $faults] == !$good} "$units $dummies: $faults"
+            if {!$good} {
+                check {[string match "*0.755 um from*pitch of 0.75 um" [lindex $faults 0]]} $faults
+            }
+        }
+    }
+}
+
+# A row of one unit takes the widest step of the set's other rows, and a
+# set with no row of two units has no pitch and fails
+test query_dummy_single_row {
+    set ports {IN OUT VSS}
+    set lines [list [ext_fet n 0 VSS VSS VSS] [ext_fet n 100 IN IN VSS] [ext_fet n 200 IN OUT VSS] \
+        [ext_fet n 300 VSS VSS VSS] [ext_fet n 0 VSS VSS VSS -y 500] [ext_fet n 100 IN OUT VSS -y 500] \
+        [ext_fet n 200 VSS VSS VSS -y 500]]
+    check {[query::check_dummies [devices_of $ports $lines] $ports] eq ""}
+    lset lines 6 [ext_fet n 201 VSS VSS VSS -y 500]
+    set faults [query::check_dummies [devices_of $ports $lines] $ports]
+    check {[llength $faults] == 1 && [string match "*y=2.5 um has its right dummy 0.505 um*" [lindex $faults 0]]} $faults
+    set lines {}
+    foreach {y gate drain} {0 IN IN 500 IN OUT 1000 IN OUT} {
+        lappend lines [ext_fet n 0 VSS VSS VSS -y $y] [ext_fet n 100 $gate $drain VSS -y $y] \
+            [ext_fet n 200 VSS VSS VSS -y $y]
+    }
+    set faults [query::check_dummies [devices_of $ports $lines] $ports]
+    check {[llength $faults] == 6 && [string match "*no pitch, because no row holds two units*" [lindex $faults 0]]} $faults
+}
+
+# Dummies tie to the ground port, PMOS dummies to the supply port
+test query_ties {
+    set ports {A VSS VDD}
+    foreach {lines pattern} [list \
+            [list [ext_fet n 0 VSS VSS VSS] [ext_fet p 100 VDD VDD VDD -body VDD] [ext_res 200 VSS VSS] \
+                [ext_cap 300 0 VSS VSS] [ext_fet n 400 A VSS VSS]] "" \
+            [list [ext_fet n 0 X X X]] "tie: dummy on the floating node X, not the ground port VSS:\
+                sky130_fd_pr__nfet_01v8 at (0, 0) um" \
+            [list [ext_fet n 0 X X VSS]] "tie: dummy on the floating node X, not the ground port VSS:*" \
+            [list [ext_fet n 0 A A A]] "tie: dummy on the signal port A, not the ground port VSS:*" \
+            [list [ext_fet n 0 M M M] [ext_fet n 100 A M VSS]] "tie: dummy on the net M, not the ground port VSS:*" \
+            [list [ext_fet n 0 VDD VSS VSS]] "tie: dummy on the port VDD of the other kind, not the ground port VSS:*" \
+            [list [ext_fet p 0 VSS VSS VSS -body VDD]] "tie: dummy on the port VSS of the other kind, not the supply port VDD:*pfet*" \
+            [list [ext_res 0 VDD VDD]] "tie: dummy on the port VDD of the other kind, not the ground port VSS:*res_high_po*" \
+            [list [ext_cap 0 0 A A]] "tie: dummy on the signal port A, not the ground port VSS:*cap_mim*"] {
+        set faults [query::check_ties [devices_of $ports $lines] $ports]
+        if {$pattern eq ""} {
+            check {$faults eq ""} $faults
+        } else {
+            check {[llength $faults] == 1 && [string match $pattern [lindex $faults 0]]} $faults
+        }
+    }
+    set faults [query::check_ties [devices_of $ports [list [ext_fet n 0 X X X] [ext_fet n 100 X X X]]] $ports]
+    check {[llength $faults] == 1 && [string match "tie: dummy on the net X*" [lindex $faults 0]]} $faults
+    set faults [query::check_ties [devices_of $ports [list [ext_fet n 0 X X X] [ext_fet n 100 Y Y Y]]] $ports]
+    check {[llength $faults] == 2} $faults
+}
+
+test query_ties_no_port {
+    set faults [query::check_ties [devices_of {A VDD} [list [ext_fet n 0 VSS VSS VSS] [ext_fet n 100 VSS VSS VSS]]] {A VDD}]
+    check {$faults eq [list "tie: the cell has no ground port (VSS) for the dummy\
+        sky130_fd_pr__nfet_01v8 at (0, 0) um and 1 more"]} $faults
+    set faults [query::check_ties [devices_of {A VSS} [list [ext_fet p 0 VDD VDD VDD -body VDD]]] {A VSS}]
+    check {[string match "tie: the cell has no supply port (VDD)*" [lindex $faults 0]]} $faults
+    check {[query::check_ties [devices_of {A VSS} [list [ext_fet n 0 A VSS VSS]]] {A VSS}] eq ""}
+}
+
 # ------------------------------------------------------------------------------
 # Guard rings
 # ------------------------------------------------------------------------------
@@ -359,11 +573,11 @@ test query_ring_corners {
 
 test query_ring_checks {
     set devices [devices_of $array_ports [array_records]]
-    set rects [ring_of_rects psubdiffcont -100 -260 1000 368 34]
+    set rects [concat [ring_of_rects psubdiffcont -100 -260 1000 368 34] [array_outlines]]
     set bounds {-134 -294 1034 402}
     check {[query::check_rings $devices $array_ports $rects $bounds {fixed_node VSS}] eq ""}
 
-    set gap [ring_of_rects psubdiffcont -100 -260 1000 368 34 50]
+    set gap [concat [ring_of_rects psubdiffcont -100 -260 1000 368 34 50] [array_outlines]]
     set faults [query::check_rings $devices $array_ports $gap $bounds {fixed_node VSS}]
     check {[llength $faults] == 1 && [string match "ring open: *and 5 more" [lindex $faults 0]]} $faults
 
@@ -376,14 +590,95 @@ test query_ring_checks {
 # PMOS need n-tap, NMOS and resistors p-tap
 test query_ring_types {
     set devices [devices_of {VDD VSS} [list [ext_fet p 50 VDD VDD VDD -body VDD] [ext_fet n 50 VSS VSS VSS -y 300]]]
-    set rects [concat [ring_of_rects psubdiff 0 0 100 100 20] [ring_of_rects nsubdiff 0 250 100 350 20]]
+    set rects [concat [ring_of_rects psubdiff 0 0 100 100 20] [ring_of_rects nsubdiff 0 250 100 350 20] \
+        [fet_outline p 50 0] [fet_outline n 50 300]]
     set faults [query::check_rings $devices {VDD VSS} $rects {0 0 100 350} {fixed_node VSS}]
     check {[llength $faults] == 2}
     check {[string match "ring open: no closed n-tap*pfet*" [lindex $faults 0]]} $faults
     check {[string match "ring open: no closed p-tap*nfet*" [lindex $faults 1]]} $faults
     set devices [devices_of {VDD VSS} [list [ext_fet p 50 VDD VDD VDD -y 300 -body VDD] [ext_fet n 50 VSS VSS VSS]]]
+    set rects [concat [ring_of_rects psubdiff 0 0 100 100 20] [ring_of_rects nsubdiff 0 250 100 350 20] \
+        [fet_outline n 50 0] [fet_outline p 50 300] {{nwell -56 194 156 406}}]
     set node {apply {{type args} {expr {[string match p* $type] ? "VSS" : "VDD"}}}}
     check {[query::check_rings $devices {VDD VSS} $rects {0 0 100 350} $node] eq ""}
+}
+
+# A p-tap ring carries the ground port and an n-tap ring the supply port,
+# even where the ring's node is the device body
+test query_ring_port_kinds {
+    set devices [devices_of {A VDD VSS} [list [ext_fet n 50 A A VDD -body VDD]]]
+    set rects [concat [ring_of_rects psubdiff 0 0 100 100 20] [fet_outline n 50 0]]
+    set faults [query::check_rings $devices {A VDD VSS} $rects {0 0 100 100} {fixed_node VDD}]
+    check {$faults eq [list "ring: p-tap ring node VDD is not the ground port (VSS), around\
+        sky130_fd_pr__nfet_01v8 at (0.25, 0) um"]} $faults
+    set faults [query::check_rings $devices {A VDD} $rects {0 0 100 100} {fixed_node VDD}]
+    check {[string match "ring: p-tap ring node VDD is not the ground port (VSS)*" [lindex $faults 0]]} $faults
+
+    set devices [devices_of {A VDD VSS} [list [ext_fet p 50 A A VSS -body VSS]]]
+    set rects [concat [ring_of_rects nsubdiff 0 0 100 100 20] [fet_outline p 50 0] {{nwell -56 -56 156 156}}]
+    set faults [query::check_rings $devices {A VDD VSS} $rects {0 0 100 100} {fixed_node VSS}]
+    check {$faults eq [list "ring: n-tap ring node VSS is not the supply port (VDD), around\
+        sky130_fd_pr__pfet_01v8 at (0.25, 0) um"]} $faults
+    set devices [devices_of {A VDD VSS} [list [ext_fet p 50 A A VDD -body VDD]]]
+    check {[query::check_rings $devices {A VDD VSS} $rects {0 0 100 100} {fixed_node VDD}] eq ""}
+}
+
+# The whole outline lies inside the ring: touching its inner edge passes,
+# one unit over it fails
+test query_ring_outline {
+    set devices [devices_of $array_ports [array_records]]
+    set bounds {-134 -294 1034 402}
+    foreach {right good} {1000 1 900 1 899 0} {
+        set rects [concat [ring_of_rects psubdiffcont -100 -260 $right 368 34] [array_outlines]]
+        set faults [query::check_rings $devices $array_ports $rects $bounds {fixed_node VSS}]
+        if {$good} {
+            check {$faults eq ""} "$right: $faults"
+        } else {
+            check {$faults eq [list "ring: outline reaches out of its p-tap ring at\
+                sky130_fd_pr__res_high_po_0p35 at (4.15, 0) um"]} "$right: $faults"
+        }
+    }
+    set rects [concat [ring_of_rects psubdiffcont -100 -260 1000 368 34] [lrange [array_outlines] 3 end]]
+    set faults [query::check_rings $devices $array_ports $rects $bounds {fixed_node VSS}]
+    check {$faults eq [list "ring: no ppolyres,xpolycontact outline under\
+        sky130_fd_pr__res_high_po_0p35 at (0, 0) um"]} $faults
+
+    # a MOSFET outline is its channel with its diffusion
+    set devices [devices_of {A VSS} [list [ext_fet n 50 A A VSS]]]
+    foreach {x good} {12 1 13 0} {
+        set rects [concat [ring_of_rects psubdiff 0 0 100 100 20] [fet_outline n $x 0 10 80]]
+        set faults [query::check_rings [devices_of {A VSS} [list [ext_fet n $x A A VSS]]] {A VSS} $rects \
+            {0 0 100 100} {fixed_node VSS}]
+        check {[llength $faults] == !$good} "$x: $faults"
+    }
+}
+
+# The n-well of a PMOS passes the ring's outer edge by 36 units at most
+test query_ring_well {
+    set devices [devices_of {A VDD} [list [ext_fet p 50 A A VDD -body VDD]]]
+    set base [concat [ring_of_rects nsubdiff 0 0 100 100 20] [fet_outline p 50 0]]
+    foreach {well good} {
+            {-56 -56 156 156} 1
+            {-56 -56 157 156} 0
+            {-57 -56 156 156} 0
+            {-56 -56 156 157} 0
+            {-56 -57 156 156} 0
+            {-20 -20 120 120} 1} {
+        set faults [query::check_rings $devices {A VDD} [concat $base [list [list nwell {*}$well]]] \
+            {0 0 100 100} {fixed_node VDD}]
+        if {$good} {
+            check {$faults eq ""} "$well: $faults"
+        } else {
+            check {$faults eq [list "ring: n-well reaches more than 0.18 um past the n-tap ring\
+                around sky130_fd_pr__pfet_01v8 at (0.25, 0) um"]} "$well: $faults"
+        }
+    }
+    # a well in two pieces counts whole
+    set wells {{nwell -56 -56 100 156} {nwell 100 -56 200 156}}
+    set faults [query::check_rings $devices {A VDD} [concat $base $wells] {0 0 100 100} {fixed_node VDD}]
+    check {[string match "ring: n-well reaches*" [lindex $faults 0]]} $faults
+    set faults [query::check_rings $devices {A VDD} $base {0 0 100 100} {fixed_node VDD}]
+    check {$faults eq [list "ring: no n-well under sky130_fd_pr__pfet_01v8 at (0.25, 0) um"]} $faults
 }
 
 # ------------------------------------------------------------------------------
@@ -428,19 +723,35 @@ if {![info exists ::env(PDK_ROOT)]} {
 
 test query_driver_cases {
     set cells {query_array query_array_shift1 query_array_shift2 query_array_gap
-        query_array_no_dummy query_array_loose_ring query_array_garbled query_none}
+        query_array_no_dummy query_array_loose_ring query_array_garbled query_none
+        query_array_float_dummy query_array_ring_vdd query_probe query_probe_vss
+        query_array_longer query_array_far_dummy query_array_ring_touch query_array_ring_over
+        query_probe_well_out}
     lassign [run_query_driver [query_cell_list test_cases.cells $cells]] code lines
     check {$code != 0}
-    check {[llength $lines] == 8} $lines
+    check {[llength $lines] == 17} $lines
     foreach line $lines pattern {
         "query_array: ok"
         "query_array_shift1: ok"
         "query_array_shift2: FAIL centroid: *dx=-5.00 nm*"
         "query_array_gap: FAIL ring open: *"
         "query_array_no_dummy: FAIL dummy: *right end*"
-        "query_array_loose_ring: FAIL ring: *VSS is not a port*"
+        "query_array_loose_ring: FAIL ring: *VSS is not a port*; tie: the cell has no ground port (VSS)*"
         "query_array_garbled: FAIL *'seventy' is not an integer*"
         "query_none: FAIL *missing or unreadable*"
+        "query_array_float_dummy: FAIL tie: dummy on the floating node *, not the ground port VSS:\
+            sky130_fd_pr__res_high_po_0p35 at (0, 0) um"
+        "query_array_ring_vdd: FAIL ring: p-tap ring node VDD is not the ground port (VSS), around *"
+        "query_probe: ok"
+        "query_probe_vss: FAIL ring: n-tap ring node VSS is not the supply port (VDD), around\
+            sky130_fd_pr__pfet_01v8 at (0.91, 0.6) um"
+        "query_array_longer: FAIL size: R(N2,P2) is *l=0.845, not *l=0.84 as R(N1,P1)"
+        "query_array_far_dummy: FAIL dummy: *right dummy 0.835 um from the end unit at x=3.32 um,\
+            more than the device pitch of 0.83 um"
+        "query_array_ring_touch: ok"
+        "query_array_ring_over: FAIL ring: outline reaches out of its p-tap ring at\
+            sky130_fd_pr__res_high_po_0p35 at (4.15, 0) um"
+        "query_probe_well_out: FAIL ring: n-well reaches more than 0.18 um past the n-tap ring around *"
     } {
         check {[string match $pattern $line]} $line
     }

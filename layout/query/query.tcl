@@ -14,6 +14,25 @@ namespace eval query {
         p {psubdiff psubdiffcont}
         n {nsubdiff nsubdiffcont}
     }
+
+    # port names by kind
+    variable port_names
+    array set port_names {
+        ground VSS
+        supply VDD
+    }
+
+    # device layers by channel or kind
+    variable outline_layers
+    array set outline_layers {
+        n        {nmos ndiff ndiffc}
+        p        {pmos pdiff pdiffc}
+        resistor {ppolyres xpolycontact}
+    }
+
+    # The n-well of a PMOS may pass the outer edge of its n-tap ring by the
+    # well's enclosure of the tap, 0.18 um, and no further.
+    variable well_margin 36
 }
 
 # ------------------------------------------------------------------------------
@@ -329,25 +348,63 @@ proc query::device_nets {device} {
     return [dict get $device terminals]
 }
 
-# Supply nets are the bodies of the cell's devices
-proc query::supplies {devices} {
+# Ground and supply ports of the cell, "" where it has none
+proc query::port_kinds {ports} {
+    variable port_names
+    set kinds {}
+    foreach kind {ground supply} {
+        set name $port_names($kind)
+        dict set kinds $kind [expr {$name in $ports ? $name : ""}]
+    }
+    return $kinds
+}
+
+proc query::supply_ports {ports} {
     set nets {}
-    foreach device $devices {
-        set body [dict get $device body]
-        if {$body ne "None" && $body ni $nets} {
-            lappend nets $body
+    dict for {kind name} [port_kinds $ports] {
+        if {$name ne ""} {
+            lappend nets $name
         }
     }
     return $nets
 }
 
-proc query::is_dummy {device supplies} {
+# PMOS tie to the supply port, everything else to the ground port
+proc query::tie_kind {device} {
+    if {[dict get $device kind] eq "mos" && [dict get $device channel] eq "p"} {
+        return supply
+    }
+    return ground
+}
+
+# Nets on exactly one device, terminals and body counted, and on no port
+proc query::private_nets {devices ports} {
+    array set users {}
+    set index 0
+    foreach device $devices {
+        foreach net [lsort -unique [concat [device_nets $device] [list [dict get $device body]]]] {
+            lappend users($net) $index
+        }
+        incr index
+    }
+    set nets {}
+    foreach net [array names users] {
+        if {[llength $users($net)] == 1 && $net ni $ports && $net ne "None"} {
+            lappend nets $net
+        }
+    }
+    return [lsort $nets]
+}
+
+# A dummy does no work: its terminals share one net, or each lies on a
+# supply port or on a node of its own
+proc query::is_dummy {device supplies {private {}}} {
     set nets [device_nets $device]
     if {[llength [lsort -unique $nets]] == 1} {
         return 1
     }
     foreach net $nets {
-        if {$net ni $supplies} {
+        if {$net ni $supplies && $net ni $private} {
             return 0
         }
     }
@@ -433,7 +490,8 @@ proc query::read_chain {members stacks} {
 # terminal, no port) form a stack group with one tier a device of the
 # stack, and stacks read alike share one group.
 proc query::groups {devices ports} {
-    set supplies [supplies $devices]
+    set supplies [supply_ports $ports]
+    set private [private_nets $devices $ports]
 
     # terminal use per net
     array set resistor_ends {}
@@ -587,56 +645,124 @@ proc query::groups {devices ports} {
         incr index
     }
 
+    # dummy flag, channel, nets off the supplies and rows of each group
     set result {}
     dict for {key group} $groups {
         set dummy 1
+        set nets {}
+        set rows {}
         foreach index [concat {*}[dict get $group tiers]] {
-            if {![is_dummy [lindex $devices $index] $supplies]} {
+            set device [lindex $devices $index]
+            if {![is_dummy $device $supplies $private]} {
                 set dummy 0
             }
+            foreach net [device_nets $device] {
+                if {$net ni $supplies && $net ni $nets} {
+                    lappend nets $net
+                }
+            }
+            if {[dict get $device y] ni $rows} {
+                lappend rows [dict get $device y]
+            }
         }
+        set first [lindex $devices [lindex [dict get $group tiers] 0 0]]
         dict set group dummy $dummy
+        dict set group channel [dict get $first channel]
+        dict set group nets [lsort $nets]
+        dict set group rows [lsort -integer $rows]
         lappend result $group
     }
     return $result
 }
 
-# Non-dummy groups of one model and unit size, kept when there are two or
-# more groups, three or more units and one group of two or more units.
-# Groups of a set are in name order, so the first is the reference.
+# Matched sets come from the circuit. Non-dummy groups of one family (MOS
+# and stacks of one channel, resistors, capacitors) are joined when they
+# are of one size, when MOS groups share a net other than a supply port
+# (the source of a pair, the gate of a mirror), or when resistor or
+# capacitor groups share a row. A set is kept when it has two or more
+# groups, three or more units and one group of two or more units. Groups
+# of a set are in name order, so the first is the reference.
 proc query::matched_sets {groups} {
-    set keys {}
-    array set members {}
+    set live {}
     foreach group $groups {
-        if {[dict get $group dummy]} continue
-        set key [lmap field {kind model w l} {dict get $group $field}]
-        if {![info exists members($key)]} {
-            lappend keys $key
+        if {![dict get $group dummy]} {
+            lappend live $group
         }
-        lappend members($key) $group
     }
+    set count [llength $live]
+    array set parent {}
+    for {set a 0} {$a < $count} {incr a} {
+        set parent($a) $a
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            if {[related [lindex $live $a] [lindex $live $b]]} {
+                set parent([find parent $a]) [find parent $b]
+            }
+        }
+    }
+    set members {}
+    for {set a 0} {$a < $count} {incr a} {
+        dict lappend members [find parent $a] [lindex $live $a]
+    }
+
     set sets {}
-    foreach key $keys {
-        set count 0
+    dict for {root list} $members {
+        set units 0
         set largest 0
-        foreach group $members($key) {
+        foreach group $list {
             set size [llength [lindex [dict get $group tiers] 0]]
-            incr count $size
+            incr units $size
             set largest [expr {max($largest, $size)}]
         }
-        if {[llength $members($key)] < 2 || $count < 3 || $largest < 2} continue
+        if {[llength $list] < 2 || $units < 3 || $largest < 2} continue
         set named {}
-        foreach group $members($key) {
+        foreach group $list {
             lappend named [list [dict get $group name] $group]
         }
         set ordered {}
         foreach pair [lsort -dictionary -index 0 $named] {
             lappend ordered [lindex $pair 1]
         }
-        lassign $key kind model w l
-        lappend sets [dict create kind $kind model $model w $w l $l groups $ordered]
+        set reference [lindex $ordered 0]
+        lappend sets [dict create kind [dict get $reference kind] model [dict get $reference model] \
+            w [dict get $reference w] l [dict get $reference l] groups $ordered]
     }
     return $sets
+}
+
+proc query::family {group} {
+    set kind [dict get $group kind]
+    if {$kind eq "stack"} {
+        set kind mos
+    }
+    return [list $kind [dict get $group channel]]
+}
+
+proc query::size_of {group} {
+    return [lmap field {kind model w l} {dict get $group $field}]
+}
+
+proc query::related {a b} {
+    if {[family $a] ne [family $b]} {
+        return 0
+    }
+    if {[size_of $a] eq [size_of $b]} {
+        return 1
+    }
+    if {[lindex [family $a] 0] eq "mos"} {
+        set shared [dict get $a nets]
+        set field nets
+    } else {
+        set shared [dict get $a rows]
+        set field rows
+    }
+    foreach value [dict get $b $field] {
+        if {$value in $shared} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc query::um {value} {
@@ -663,8 +789,23 @@ proc query::set_label {set} {
 }
 
 # ------------------------------------------------------------------------------
-# Check 1: centroids
+# Check 1: sizes and centroids
 # ------------------------------------------------------------------------------
+
+# Every group of a set has the size of the reference
+proc query::check_sizes {devices ports} {
+    set failures {}
+    foreach set [matched_sets [groups $devices $ports]] {
+        set reference [lindex [dict get $set groups] 0]
+        foreach group [lrange [dict get $set groups] 1 end] {
+            if {[size_of $group] ne [size_of $reference]} {
+                lappend failures "size: [dict get $group name] is [set_label $group],\
+                    not [set_label $reference] as [dict get $reference name]"
+            }
+        }
+    }
+    return $failures
+}
 
 # Mean of the unit positions, in nm
 proc query::centroid {devices units} {
@@ -698,12 +839,15 @@ proc query::compare_centroids {label centroids} {
     return $failures
 }
 
-# Stack groups are compared device by device along the stack
+# Stack groups are compared device by device along the stack. Sets whose
+# groups differ in stack depth fail on size and are not compared.
 proc query::check_centroids {devices ports} {
     set failures {}
     foreach set [matched_sets [groups $devices $ports]] {
         set groups [dict get $set groups]
-        set tiers [llength [dict get [lindex $groups 0] tiers]]
+        set depths [lsort -unique [lmap group $groups {llength [dict get $group tiers]}]]
+        if {[llength $depths] != 1} continue
+        set tiers $depths
         for {set tier 0} {$tier < $tiers} {incr tier} {
             set label [set_label $set]
             if {$tiers > 1} {
@@ -724,50 +868,153 @@ proc query::check_centroids {devices ports} {
 # Check 2: dummies
 # ------------------------------------------------------------------------------
 
-# Every row of the devices of a matched set's model and size ends in a dummy
-# at both sides. A set of stacks is checked for each of its devices' sizes.
+# Every row of a matched set's units ends at both sides in a dummy of the
+# end unit's model and size, no further from it than one device pitch. The
+# pitch is the largest step between neighbouring units of that size in the
+# row, or in any row of the set when the row has one such unit.
 proc query::check_dummies {devices ports} {
     set failures {}
     set groups [groups $devices $ports]
-    set supplies [supplies $devices]
-    array set owner {}
-    foreach group $groups {
-        foreach index [concat {*}[dict get $group tiers]] {
-            set owner($index) [dict get $group name]
+    set supplies [supply_ports $ports]
+    set private [private_nets $devices $ports]
+    set dummies {}
+    set index 0
+    foreach device $devices {
+        if {[is_dummy $device $supplies $private]} {
+            lappend dummies $index
         }
+        incr index
     }
-    set sizes {}
     foreach set [matched_sets $groups] {
-        set kind [dict get $set kind]
-        if {$kind eq "stack"} {
-            set kind mos
-        }
-        foreach model [dict get $set model] w [dict get $set w] l [dict get $set l] {
-            set size [dict create kind $kind model $model w $w l $l]
-            if {$size ni $sizes} {
-                lappend sizes $size
-            }
-        }
-    }
-    foreach size $sizes {
+        set label [set_label $set]
         array unset rows
-        set index 0
-        foreach device $devices {
-            if {[same_unit $device $size]} {
+        array unset owner
+        foreach group [dict get $set groups] {
+            foreach index [concat {*}[dict get $group tiers]] {
+                set device [lindex $devices $index]
                 lappend rows([dict get $device y]) [list [dict get $device x] $index]
+                set owner($index) [dict get $group name]
             }
-            incr index
         }
+
+        # largest neighbour step by row and size, and over the set by size
+        array unset steps
+        array unset widest
+        foreach y [array names rows] {
+            foreach entry $rows($y) {
+                lassign $entry x index
+                lappend positions([list $y [unit_key [lindex $devices $index]]]) $x
+            }
+        }
+        foreach key [array names positions] {
+            set xs [lsort -integer -unique $positions($key)]
+            set step 0
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                set step [expr {max($step, $b - $a)}]
+            }
+            set steps($key) $step
+            set size [lindex $key 1]
+            if {![info exists widest($size)] || $step > $widest($size)} {
+                set widest($size) $step
+            }
+        }
+        array unset positions
+
         foreach y [lsort -integer [array names rows]] {
             set row [lsort -integer -index 0 $rows($y)]
             foreach side {left right} entry [list [lindex $row 0] [lindex $row end]] {
                 lassign $entry x index
-                if {![is_dummy [lindex $devices $index] $supplies]} {
-                    lappend failures "dummy: [set_label $size]: row at y=[um $y] um has no\
+                set unit [lindex $devices $index]
+                set size [unit_key $unit]
+                set pitch $steps([list $y $size])
+                if {$pitch == 0} {
+                    set pitch $widest($size)
+                }
+                set nearest ""
+                foreach candidate $dummies {
+                    set dummy [lindex $devices $candidate]
+                    if {[dict get $dummy y] != $y || [unit_key $dummy] ne $size} continue
+                    set distance [expr {$side eq "left" ? $x - [dict get $dummy x] : [dict get $dummy x] - $x}]
+                    if {$distance > 0 && ($nearest eq "" || $distance < $nearest)} {
+                        set nearest $distance
+                    }
+                }
+                if {$nearest eq ""} {
+                    lappend failures "dummy: $label: row at y=[um $y] um has no\
                         dummy at its $side end (unit at x=[um $x] um is of $owner($index))"
+                } elseif {$pitch == 0} {
+                    lappend failures "dummy: $label: row at y=[um $y] um has no pitch,\
+                        because no row holds two units of [set_label $unit]"
+                } elseif {$nearest > $pitch} {
+                    lappend failures "dummy: $label: row at y=[um $y] um has its $side\
+                        dummy [um $nearest] um from the end unit at x=[um $x] um, more than\
+                        the device pitch of [um $pitch] um"
                 }
             }
         }
+    }
+    return $failures
+}
+
+proc query::unit_key {device} {
+    return [lmap field {kind model w l} {dict get $device $field}]
+}
+
+# Every dummy is tied to the port of its kind: the ground port for NMOS,
+# resistors and capacitors, the supply port for PMOS
+proc query::check_ties {devices ports} {
+    variable port_names
+    set kinds [port_kinds $ports]
+    set supplies [supply_ports $ports]
+    set private [private_nets $devices $ports]
+    set pairs {}
+    foreach device $devices {
+        if {![is_dummy $device $supplies $private]} continue
+        set kind [tie_kind $device]
+        set port [dict get $kinds $kind]
+        if {$port eq ""} {
+            lappend pairs [list "tie: the cell has no $kind port ($port_names($kind)) for the dummy" \
+                [describe $device]]
+            continue
+        }
+        foreach net [lsort -unique [device_nets $device]] {
+            if {$net eq $port} continue
+            if {$net in $private} {
+                set what "the floating node $net"
+            } elseif {$net in $supplies} {
+                set what "the port $net of the other kind"
+            } elseif {$net in $ports} {
+                set what "the signal port $net"
+            } else {
+                set what "the net $net"
+            }
+            lappend pairs [list "tie: dummy on $what, not the $kind port $port:" [describe $device]]
+            break
+        }
+    }
+    return [fold $pairs]
+}
+
+# Faults with the devices they were found on, one line a fault naming the
+# first device
+proc query::fold {pairs} {
+    set faults {}
+    array set found {}
+    foreach pair $pairs {
+        lassign $pair fault device
+        if {![info exists found($fault)]} {
+            lappend faults $fault
+        }
+        lappend found($fault) $device
+    }
+    set failures {}
+    foreach fault $faults {
+        set line "$fault [lindex $found($fault) 0]"
+        set more [expr {[llength $found($fault)] - 1}]
+        if {$more} {
+            append line " and $more more"
+        }
+        lappend failures $line
     }
     return $failures
 }
@@ -969,28 +1216,159 @@ proc query::enclosure {grid x y} {
     if {![llength $rings]} {
         error "no single tap piece encloses the point $x $y"
     }
-    return [dict create state closed rings $rings]
+    set inside {}
+    foreach cell $region {
+        dict set inside $cell 1
+    }
+    return [dict create state closed rings $rings region $inside]
+}
+
+# Range of grid cells under a span, or "" when it leaves the grid
+proc query::cell_span {edges low high} {
+    if {$low < [lindex $edges 0] || $high > [lindex $edges end]} {
+        return ""
+    }
+    set first [lsearch -integer -sorted -bisect $edges $low]
+    set last [lsearch -integer -sorted -bisect $edges [expr {$high - 1}]]
+    return [list $first $last]
+}
+
+# Rects that are not wholly in the region, a dict of grid cells
+proc query::outside_region {grid region rects} {
+    set result {}
+    foreach rect $rects {
+        lassign $rect type x1 y1 x2 y2
+        set columns [cell_span [dict get $grid xs] $x1 $x2]
+        set rows [cell_span [dict get $grid ys] $y1 $y2]
+        if {$columns eq "" || $rows eq ""} {
+            lappend result $rect
+            continue
+        }
+        set inside 1
+        for {set i [lindex $columns 0]} {$inside && $i <= [lindex $columns 1]} {incr i} {
+            for {set j [lindex $rows 0]} {$j <= [lindex $rows 1]} {incr j} {
+                if {![dict exists $region $i,$j]} {
+                    set inside 0
+                    break
+                }
+            }
+        }
+        if {!$inside} {
+            lappend result $rect
+        }
+    }
+    return $result
+}
+
+# Rects not wholly within the area inside the outer edge of a tap piece,
+# grown by the margin on every side
+proc query::beyond_piece {grid piece rects margin} {
+    set outside [dict create]
+    foreach cell [flood $grid {0,0} [list not_piece [dict get $grid component] $piece] 8] {
+        dict set outside $cell 1
+    }
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set areas {}
+    for {set j 0} {$j < [dict get $grid ny]} {incr j} {
+        set start ""
+        for {set i 0} {$i <= [dict get $grid nx]} {incr i} {
+            set within [expr {$i < [dict get $grid nx] && ![dict exists $outside $i,$j]}]
+            if {$within && $start eq ""} {
+                set start $i
+            } elseif {!$within && $start ne ""} {
+                lappend areas [list area [expr {[lindex $xs $start] - $margin}] \
+                    [expr {[lindex $ys $j] - $margin}] [expr {[lindex $xs $i] + $margin}] \
+                    [expr {[lindex $ys [expr {$j + 1}]] + $margin}]]
+                set start ""
+            }
+        }
+    }
+
+    # Every cell of a grid over the areas' own edges is wholly in or out
+    set cover [tap_grid $areas [bbox $areas]]
+    return [outside_region $cover [dict get $cover tap] $rects]
 }
 
 proc query::describe {device} {
     return "[dict get $device model] at ([um [dict get $device x]], [um [dict get $device y]]) um"
 }
 
-# Every MOSFET and res_high_po lies inside a closed tap ring whose node is a
-# port and the device body. Node is a command prefix taking type x1 y1 x2
-# y2 of a tap area and returning its node name. Failures of the same kind
-# are folded into one line naming the first device.
+# Rects of the given layers in pieces joined through shared edges or
+# overlap. Returns a list of pieces, each a list of rects.
+proc query::pieces {rects layers} {
+    set chosen {}
+    foreach rect $rects {
+        if {[lindex $rect 0] in $layers} {
+            lappend chosen $rect
+        }
+    }
+    set chosen [lsort -integer -index 1 $chosen]
+    set count [llength $chosen]
+    array set parent {}
+    for {set a 0} {$a < $count} {incr a} {
+        set parent($a) $a
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $chosen $a] - ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $chosen $b] - bx1 by1 bx2 by2
+            if {$bx1 > $ax2} break
+            set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            if {$dx >= 0 && $dy >= 0 && $dx + $dy > 0} {
+                set parent([find parent $a]) [find parent $b]
+            }
+        }
+    }
+    set grouped {}
+    for {set a 0} {$a < $count} {incr a} {
+        dict lappend grouped [find parent $a] [lindex $chosen $a]
+    }
+    return [dict values $grouped]
+}
+
+# Piece holding the point, or ""
+proc query::piece_at {pieces x y} {
+    foreach piece $pieces {
+        foreach rect $piece {
+            lassign $rect - x1 y1 x2 y2
+            if {$x1 <= $x && $x < $x2 && $y1 <= $y && $y < $y2} {
+                return $piece
+            }
+        }
+    }
+    return ""
+}
+
+# Every MOSFET and res_high_po lies with its whole outline inside a closed
+# tap ring. A p-tap ring carries the ground port and an n-tap ring the
+# supply port, and the ring's node is the device body. The n-well of a
+# PMOS stays within its ring's outer edge and the well margin. Node is a
+# command prefix taking type x1 y1 x2 y2 of a tap area and returning its
+# node name. Failures of the same kind are folded into one line naming the
+# first device.
 proc query::check_rings {devices ports rects bounds node} {
     variable tap_types
-    set faults {}
-    array set fault_devices {}
+    variable port_names
+    variable outline_layers
+    variable well_margin
+    set kinds [port_kinds $ports]
+    set pairs {}
     array set grids {}
     array set region_of {}
     array set nodes {}
+    array set outlines {}
+    foreach key [array names outline_layers] {
+        set outlines($key) [pieces $rects $outline_layers($key)]
+    }
+    set wells [pieces $rects nwell]
     foreach device $devices {
         set kind [dict get $device kind]
         if {$kind eq "mim"} continue
-        set side [expr {$kind eq "mos" && [dict get $device channel] eq "p" ? "n" : "p"}]
+        set channel [dict get $device channel]
+        set side [expr {$kind eq "mos" && $channel eq "p" ? "n" : "p"}]
+        set port_kind [expr {$side eq "p" ? "ground" : "supply"}]
         set types $tap_types($side)
         if {![info exists grids($side)]} {
             set taps {}
@@ -1002,55 +1380,79 @@ proc query::check_rings {devices ports rects bounds node} {
             set grids($side) [tap_grid $taps $bounds]
         }
         set grid $grids($side)
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set named [describe $device]
 
-        set cell $side,[locate $grid [dict get $device x] [dict get $device y]]
+        set cell $side,[locate $grid $x $y]
         if {![info exists region_of($cell)]} {
-            set region_of($cell) [enclosure $grid [dict get $device x] [dict get $device y]]
+            set region_of($cell) [enclosure $grid $x $y]
         }
         set found $region_of($cell)
         set tap_name "$side-tap ([join $types ,])"
-        set fault ""
         switch -- [dict get $found state] {
             on_tap {
-                set fault "ring: $tap_name covers"
+                lappend pairs [list "ring: $tap_name covers" $named]
+                continue
             }
             open {
-                set fault "ring open: no closed $tap_name ring around"
+                lappend pairs [list "ring open: no closed $tap_name ring around" $named]
+                continue
             }
-            closed {
-                set body [dict get $device body]
-                foreach piece [dict get $found rings] {
-                    set key $side,$piece
-                    if {![info exists nodes($key)]} {
-                        set nodes($key) [{*}$node {*}[piece_sample $grid $piece]]
-                    }
-                    set name $nodes($key)
-                    if {$name ni $ports} {
-                        set fault "ring: $side-tap ring node $name is not a port, around"
-                    } elseif {$name ne $body} {
-                        set fault "ring: $side-tap ring node $name is not the body $body of"
-                    }
+        }
+
+        # ports of the enclosing rings
+        set body [dict get $device body]
+        set wanted [dict get $kinds $port_kind]
+        foreach piece [dict get $found rings] {
+            set key $side,$piece
+            if {![info exists nodes($key)]} {
+                set nodes($key) [{*}$node {*}[piece_sample $grid $piece]]
+            }
+            set name $nodes($key)
+            if {$name ni $ports} {
+                lappend pairs [list "ring: $side-tap ring node $name is not a port, around" $named]
+                continue
+            }
+            if {$name ne $body} {
+                lappend pairs [list "ring: $side-tap ring node $name is not the body $body of" $named]
+            }
+            if {$name ne $wanted} {
+                lappend pairs [list "ring: $side-tap ring node $name is not the $port_kind port\
+                    ($port_names($port_kind)), around" $named]
+            }
+        }
+
+        # whole outline inside the ring
+        set layers [expr {$kind eq "mos" ? $channel : $kind}]
+        set outline [piece_at $outlines($layers) $x $y]
+        if {![llength $outline]} {
+            lappend pairs [list "ring: no [join $outline_layers($layers) ,] outline under" $named]
+        } elseif {[llength [outside_region $grid [dict get $found region] $outline]]} {
+            lappend pairs [list "ring: outline reaches out of its $side-tap ring at" $named]
+        }
+
+        # n-well of a PMOS within the ring and the margin
+        if {$side eq "n"} {
+            set well [piece_at $wells $x $y]
+            if {![llength $well]} {
+                lappend pairs [list "ring: no n-well under" $named]
+                continue
+            }
+            set held 0
+            foreach piece [dict get $found rings] {
+                if {![llength [beyond_piece $grid $piece $well $well_margin]]} {
+                    set held 1
+                    break
                 }
             }
-        }
-        if {$fault ne ""} {
-            if {![info exists fault_devices($fault)]} {
-                lappend faults $fault
+            if {!$held} {
+                lappend pairs [list "ring: n-well reaches more than [um $well_margin] um past\
+                    the n-tap ring around" $named]
             }
-            lappend fault_devices($fault) [describe $device]
         }
     }
-
-    set failures {}
-    foreach fault $faults {
-        set line "$fault [lindex $fault_devices($fault) 0]"
-        set more [expr {[llength $fault_devices($fault)] - 1}]
-        if {$more} {
-            append line " and $more more"
-        }
-        lappend failures $line
-    }
-    return $failures
+    return [fold $pairs]
 }
 
 # ------------------------------------------------------------------------------
@@ -1088,9 +1490,11 @@ proc query::check_cell {mag ext node} {
     set failures [check_ports $mag $ext]
     set devices [dict get $ext devices]
     set ports [dict keys [dict get $ext ports]]
+    lappend failures {*}[check_sizes $devices $ports]
     lappend failures {*}[check_centroids $devices $ports]
     lappend failures {*}[check_dummies $devices $ports]
     lappend failures {*}[check_rings $devices $ports [dict get $mag rects] \
         [dict get $mag bbox] $node]
+    lappend failures {*}[check_ties $devices $ports]
     return $failures
 }

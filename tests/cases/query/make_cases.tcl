@@ -36,10 +36,23 @@ proc band {layer x1 y1 x2 y2 inset width cut} {
     }
 }
 
+proc write_mag {name layers lines labels} {
+    global folder paint
+    set text [list magic "tech sky130A" "magscale 1 2" "timestamp 1700000000"]
+    foreach layer $layers {
+        lappend text "<< $layer >>" {*}$paint($layer)
+    }
+    lappend text {*}$lines "<< labels >>" {*}$labels "<< end >>"
+    set handle [open $folder/$name.mag w]
+    puts $handle [join $text \n]
+    close $handle
+}
+
 proc write_case {name args} {
     global folder paint
     array unset paint
-    array set option {-shift 0 -cut "" -right_dummy 1 -port 1 -garble 0}
+    array set option {-shift 0 -cut "" -right_dummy 1 -port 1 -garble 0 -ring_port VSS
+        -float_dummy 0 -longer 0 -dummy_shift 0 -ring_right 1000}
     array set option $args
 
     # stripes
@@ -50,15 +63,19 @@ proc write_case {name args} {
         lappend xs [expr {$stripe * $pitch}]
     }
     lset xs 4 [expr {[lindex $xs 4] + $option(-shift)}]
+    lset xs 5 [expr {[lindex $xs 5] + $option(-dummy_shift)}]
     set stripes {0 1 2 3 4}
     if {$option(-right_dummy)} {
         lappend stripes 5
     }
+
+    # -longer stretches both stripes of resistor 2 by that many units
     foreach stripe $stripes {
         set x [lindex $xs $stripe]
-        rect ppolyres $x 0 [expr {$x + $width}] 168
+        set top [expr {168 + ($stripe in {2 3} ? $option(-longer) : 0)}]
+        rect ppolyres $x 0 [expr {$x + $width}] $top
         rect xpolycontact $x -60 [expr {$x + $width}] 0
-        rect xpolycontact $x 168 [expr {$x + $width}] 228
+        rect xpolycontact $x $top [expr {$x + $width}] [expr {$top + 60}]
     }
     lassign $xs x0 x1 x2 x3 x4 x5
 
@@ -66,7 +83,7 @@ proc write_case {name args} {
     rect locali $x1 -160 [expr {$x1 + $width}] -60
     rect locali $x4 -160 [expr {$x4 + $width}] -60
     rect locali [expr {$x1 + $width}] -160 $x4 -120
-    rect locali [expr {$x2 + $width}] 168 $x3 228
+    rect locali [expr {$x2 + $width}] [expr {168 + $option(-longer)}] $x3 [expr {228 + $option(-longer)}]
 
     # port pads
     rect locali $x1 228 [expr {$x1 + $width}] 268
@@ -74,45 +91,94 @@ proc write_case {name args} {
     rect locali $x2 -100 [expr {$x2 + $width}] -60
     rect locali $x3 -100 [expr {$x3 + $width}] -60
 
-    # ring around the inner box, dummies strapped to it
-    set inner [list -100 -260 1000 368]
+    # Ring around the inner box, dummies strapped to it. The right side of
+    # the inner box is set by -ring_right, and a ring drawn over the right
+    # dummy meets its heads without a strap.
+    set right $option(-ring_right)
+    set inner [list -100 -260 $right 368]
     band psubdiff {*}$inner 0 24 $option(-cut)
     band psubdiffcont {*}$inner 24 34 $option(-cut)
     band psubdiff {*}$inner 58 24 $option(-cut)
     band locali {*}$inner 0 24 ""
     band locali {*}$inner 58 24 ""
-    rect locali -100 -60 $x0 0
-    rect locali -100 168 $x0 228
-    if {$option(-right_dummy)} {
-        rect locali [expr {$x5 + $width}] -60 1000 0
-        rect locali [expr {$x5 + $width}] 168 1000 228
+    if {$option(-float_dummy)} {
+        rect locali -30 -60 $x0 228
+    } else {
+        rect locali -100 -60 $x0 0
+        rect locali -100 168 $x0 228
+    }
+    if {$option(-right_dummy) && $x5 + $width < $right} {
+        rect locali [expr {$x5 + $width}] -60 $right 0
+        rect locali [expr {$x5 + $width}] 168 $right 228
     }
 
-    set lines [list magic "tech sky130A" "magscale 1 2" "timestamp 1700000000"]
-    foreach layer {psubdiff psubdiffcont xpolycontact ppolyres locali} {
-        lappend lines "<< $layer >>" {*}$paint($layer)
-    }
+    set lines {}
     if {$option(-garble)} {
         lappend lines "rect 0 0 seventy 168"
     }
-    lappend lines "<< labels >>"
+    set labels {}
     set number 0
     foreach {label x1 y1 x2 y2} [list \
             P1 $x1 228 [expr {$x1 + $width}] 268 \
             N1 $x4 228 [expr {$x4 + $width}] 268 \
             P2 $x2 -100 [expr {$x2 + $width}] -60 \
             N2 $x3 -100 [expr {$x3 + $width}] -60 \
-            VSS -182 -342 -158 -318] {
-        lappend lines "rlabel locali $x1 $y1 $x2 $y2 0 $label"
+            $option(-ring_port) -182 -342 -158 -318] {
+        lappend labels "rlabel locali $x1 $y1 $x2 $y2 0 $label"
         if {$label ne "VSS" || $option(-port)} {
-            lappend lines "port [incr number] nsew signal bidirectional"
+            lappend labels "port [incr number] nsew signal bidirectional"
         }
     }
-    lappend lines "<< end >>"
+    write_mag $name {psubdiff psubdiffcont xpolycontact ppolyres locali} $lines $labels
+}
 
-    set handle [open $folder/$name.mag w]
-    puts $handle [join $lines \n]
-    close $handle
+# One PMOS of w 0.42 um and l 0.15 um in an n-tap ring 0.8 um wide around
+# the inner box 0 0 8 4 um, with ports G, D, S and the ring's port. The
+# n-well passes the ring's outer edge by -well units, and by -well_right on
+# the right.
+proc write_probe {name args} {
+    global paint
+    array unset paint
+    array set option {-port VDD -well 36 -well_right 36}
+    array set option $args
+
+    # device, tiled as Magic writes it
+    rect pmos 182 120 212 204
+    foreach {x1 y1 x2 y2} {120 192 182 204  120 132 132 192  166 132 182 192  120 120 182 132
+            212 192 274 204  212 132 228 192  262 132 274 192  212 120 274 132} {
+        rect pdiff $x1 $y1 $x2 $y2
+    }
+    rect pdiffc 132 132 166 192
+    rect pdiffc 228 132 262 192
+    foreach {x1 y1 x2 y2} {164 286 230 302  164 252 180 286  214 252 230 286  164 236 230 252
+            182 204 212 236  182 94 212 120} {
+        rect poly $x1 $y1 $x2 $y2
+    }
+    rect polycont 180 252 214 286
+    foreach {x1 y1 x2 y2} {164 252 180 286  214 252 230 286  132 192 166 208  132 116 166 132
+            228 192 262 208  228 116 262 132} {
+        rect locali $x1 $y1 $x2 $y2
+    }
+
+    # ring and well
+    set inner {0 0 1600 800}
+    band nsubdiff {*}$inner 0 63 ""
+    band nsubdiffcont {*}$inner 63 34 ""
+    band nsubdiff {*}$inner 97 63 ""
+    band locali {*}$inner 0 63 ""
+    band locali {*}$inner 97 63 ""
+    set grow $option(-well)
+    rect nwell [expr {-160 - $grow}] [expr {-160 - $grow}] [expr {1760 + $option(-well_right)}] \
+        [expr {960 + $grow}]
+
+    set labels {}
+    set number 0
+    foreach {label x1 y1 x2 y2} [list G 164 252 180 286 D 228 192 262 208 S 132 192 166 208 \
+            $option(-port) -160 -160 -97 -97] {
+        lappend labels "rlabel locali $x1 $y1 $x2 $y2 0 $label" \
+            "port [incr number] nsew signal bidirectional"
+    }
+    write_mag $name {nwell pmos pdiff pdiffc nsubdiff nsubdiffcont poly polycont locali} {} $labels
 }
 
 write_case query_array
@@ -122,3 +188,12 @@ write_case query_array_gap -cut 50
 write_case query_array_no_dummy -right_dummy 0
 write_case query_array_loose_ring -port 0
 write_case query_array_garbled -garble 1
+write_case query_array_float_dummy -float_dummy 1
+write_case query_array_ring_vdd -ring_port VDD
+write_case query_array_longer -longer 1
+write_case query_array_far_dummy -dummy_shift 1
+write_case query_array_ring_touch -ring_right 900
+write_case query_array_ring_over -ring_right 899
+write_probe query_probe
+write_probe query_probe_vss -port VSS
+write_probe query_probe_well_out -well_right 37
