@@ -144,3 +144,87 @@ The unit moves by +19 % and -17 % over the capacitor corners, so a replica
 sized at 95 fF reads about 113 fF at ss_hot, above the smallest sense
 capacitance with its pin (98.75 fF). The detector's sizing must allow for
 this, and the interval counter must count a signed interval.
+
+6 Layout query
+==============
+
+The layout query reads each built cell's .mag and the .ext that Magic
+extracts from it, and checks what LVS and DRC cannot see. ``make
+check-layout`` runs it on every cell listed in build/primitives.cells and
+exits non-zero on any failure. A file that is missing, cut short or holds a
+line the query does not understand fails the cell.
+
+The kind of a port comes from its label. VSS is the ground port and VDD the
+supply port. NMOS devices, resistors and capacitors belong to the ground
+port, and PMOS devices to the supply port. The checks are given in the
+table below, each with the prefix of its failure lines.
+
+=========  ==================================================================
+prefix     what every built cell must show
+=========  ==================================================================
+size       every group of a matched set has the reference group's model, w
+           and l (the reference is the group first by name)
+centroid   the centroids of the groups of a set, device by device along a
+           stack, coincide within 5 nm in x and in y
+dummy      each row of a set's units ends at both sides in a dummy of the end
+           unit's model and size, no further from the end unit than one
+           device pitch
+ring       each MOSFET and res_high_po lies with its whole outline inside a
+           closed tap ring, a p-tap ring carrying the ground port for NMOS
+           devices and resistors and an n-tap ring carrying the supply port
+           for PMOS devices, and the ring's node is the device body
+ring       the n-well under each PMOS passes the outer edge of its n-tap ring
+           by 0.18 um at most, the well's enclosure of the tap
+tie        every dummy has all of its terminals on the port of its kind
+ports      the port labels of the .mag and the ports of the .ext agree by
+           name and box
+=========  ==================================================================
+
+Devices are grouped from the extracted nets. Parallel fingers that share
+gate, body and source and drain nets form one group, resistor segments in
+series form one group, and capacitor units that share both plates form one
+group. Finger groups in series over nets of their own form a stack. A
+device is a dummy when its terminals share one net, or when each terminal
+lies on a supply port or on a node that touches no other device.
+
+Matched sets are found from the circuit, not from equal sizes alone. MOS
+groups and stacks of one channel join a set when they share a net other
+than a supply port, such as the common source of a pair or the gate of a
+mirror.
+Resistor groups join when they share a row, and capacitor groups likewise.
+Groups of equal model and size always join. A set needs two groups, three
+units and one group of two units, which keeps a lone inverter pair out.
+
+The device pitch of a row is the largest step between neighbouring units of
+the end unit's size in that row. A row with one such unit takes the largest
+step of the set's other rows, and a set with no row of two units fails. A
+device outline is its channel with its source and drain diffusion, or a
+resistor's body with both heads. The outline may touch the ring's inner
+edge. The n-well limit is measured as a square grow of the ring's outer
+edge.
+
+``make check-layout`` passed on all 24 cells of the sweep, and ``tclsh
+tests/run.tcl`` passed the query's tests, which run the cases of
+tests/cases/query through Magic.
+
+The query does not prove the following.
+
+* Ground and supply ports are known only by the names VSS and VDD. A cell
+  with other rail names has no ground or supply port for the query, so its
+  rings and dummies fail.
+* A set joins every MOS group of its channel that shares a signal net with
+  it. A tail device on the source of a pair would join the pair's set and
+  fail on size or centroid, so a cell that holds one must be checked by
+  other means.
+* Resistors and capacitors that are meant to match but lie in different
+  rows and differ in size are not joined, so their size difference is not
+  seen.
+* The pitch is the largest step in the row. Where the steps are uneven, a
+  dummy can sit further out than the common step by the difference before
+  it fails. In the cascode mirror gavel_current_mirror_n_w4_l1_r1_cl0p5 the
+  steps are 2.72 um and 3.55 um, so its end dummies are allowed 0.83 um
+  more than their own spacing.
+* Gate poly, contacts beyond the heads and implants are not part of the
+  outline. MIM capacitors are not checked against any ring, and a notch
+  in a closed ring counts as inside it.
+* A dummy's body is checked only through its ring.

@@ -61,11 +61,23 @@ checks are listed in layout/cells/sweep.tcl and in signoff/primitives.toml.
 | gavel::mim_array | cap_mim_m3_1 units in common centroid, end dummies or a dummy ring | -unit_ff, -units, -count, -dummies |
 
 Every device-bearing cell carries its own guard ring. The layout query in
-layout/query/ checks on every built cell that the centroids of matched device
-groups coincide within 5 nm, that each array has tied dummies at both ends of
-its rows, and that each guard ring is closed around its devices and tied to
-its supply port. The hand sizing of the readout loop is sizing/loop.tcl, run
-as `tclsh sizing/loop.tcl` with `-name value` options or `-file FILE`.
+layout/query/ finds the matched sets of every built cell from its extracted
+circuit (the two sides of a pair, the units of a mirror, the resistors or
+capacitors of an array). It checks that the groups of a set are of one size
+and that their centroids coincide within 5 nm. Each row of a set must end at
+both sides in a dummy no further than one device pitch from the end unit,
+and every dummy must be tied to the port of its kind (VSS for NMOS,
+resistors and capacitors, VDD for PMOS). Each MOSFET and resistor must lie
+with its whole outline inside a closed guard ring, a p-tap ring carrying
+VSS or an n-tap ring carrying VDD, and a PMOS n-well may pass the ring's
+outer edge only by the well's enclosure of the tap. The query knows the
+rails only by these two names, does not check MIM capacitors against a ring,
+and allows a dummy the largest step of its row, which is wider than the
+common step in the cascode mirrors. The full list of what it proves and
+does not prove is in Primitive characterisation, section 6.
+
+The hand sizing of the readout loop is sizing/loop.tcl, run as
+`tclsh sizing/loop.tcl` with `-name value` options or `-file FILE`.
 
 ## 4 Layout of the repository
 
