@@ -70,12 +70,11 @@ proc gavel::mim_pattern {count units rows columns} {
 
 # Spacings and pitches as a dict. The channel above every row holds, from
 # the bottom, the top-plate tracks of that row (metal3, capacitor 1 nearest)
-# and the bottom-plate tracks of the row above (metal2, capacitor 1
-# farthest), so the two stubs of a unit add up to the same length for every
-# capacitor. VSS shields on metal3 frame the top-plate tracks, which keeps a
-# track from coupling to the plates of its own capacitor by an amount that
-# depends on its place. Every row ends in a dummy column at both sides, and
-# the dummy ring adds a dummy row below and above the units.
+# and the bottom-plate tracks of the row above (metal2). A VSS shield on
+# metal3 runs below, between and above the top-plate tracks, so every track
+# has the same neighbours and no top plate couples to another through its
+# track. Every row ends in a dummy column at both sides, and the dummy ring
+# adds a dummy row below and above the units.
 proc gavel::mim_geometry {count side dummies} {
     # Bottom plates sit exactly this far apart, and every unrelated metal3
     # keeps the same distance from a plate (capm.2b, capm.11)
@@ -92,7 +91,7 @@ proc gavel::mim_geometry {count side dummies} {
 
     set clear [expr {$plate_edge + $plate_space}]
     set first_top [expr {$clear + $top_pitch}]
-    set last_top [expr {$first_top + $count * $top_pitch + $top_width}]
+    set last_top [expr {$clear + 2 * $count * $top_pitch + $top_width}]
     set first_bottom [expr {$last_top + 0.40 + $stub / 2.0}]
     set last_bottom [expr {$first_bottom + ($count - 1) * $bottom_pitch}]
     set channel [expr {$last_bottom + $bottom_width / 2.0 + 0.20 + $plate_edge}]
@@ -114,7 +113,7 @@ proc gavel::mim_shape {count units side dummies} {
     set geometry [mim_geometry $count $side $dummies]
     dict with geometry {}
     set total [expr {$count * $units}]
-    set margin [expr {2 * ($clear + $count * $trunk_pitch)}]
+    set margin [expr {2 * $clear + (3 * $count + 1) * $trunk_pitch}]
     set best {}
     for {set rows 1} {$rows <= $total} {incr rows} {
         if {$total % $rows} continue
@@ -206,8 +205,7 @@ proc gavel::mim_array {args} {
     # ------------------------------------------------------------------------
     # Stubs
     # ------------------------------------------------------------------------
-    # top($net,$row) holds the left end of a top-plate track and
-    # bottom($net,$row) the right end of a bottom-plate track
+    # bottom($net,$row) holds the right end of a bottom-plate track
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set net [lindex $pattern $row $column]
@@ -215,13 +213,12 @@ proc gavel::mim_array {args} {
             set y1 [expr {$row * $pitch_y}]
             set y2 [expr {$y1 + $side}]
 
-            # top plate up to its metal3 track
-            set yt [expr {$y2 + $first_top + $net * $top_pitch + $top_width / 2.0}]
-            paint m4 [expr {$xc - $stub / 2}] [expr {$y2 - 0.30}] [expr {$xc + $stub / 2}] [expr {$yt + $top_width / 2}]
+            # Every top-plate stub crosses the whole group of tracks, so each
+            # capacitor's stubs overlap the same tracks and shields
+            set yt [expr {$y2 + $first_top + 2 * $net * $top_pitch + $top_width / 2.0}]
+            set ys [expr {$y2 + $first_top + 2 * ($count - 1) * $top_pitch + $top_width}]
+            paint m4 [expr {$xc - $stub / 2}] [expr {$y2 - 0.30}] [expr {$xc + $stub / 2}] $ys
             lappend contacts [mim_cut via3 $xc $yt]
-            if {![info exists top($net,$row)] || $xc < $top($net,$row)} {
-                set top($net,$row) $xc
-            }
 
             # bottom plate down to its metal2 track
             set yb [expr {$y1 - $channel + $first_bottom + $net * $bottom_pitch}]
@@ -237,25 +234,28 @@ proc gavel::mim_array {args} {
     # Tracks, trunks and ports
     # ------------------------------------------------------------------------
     # Bottom-plate trunks on metal3 to the left, top-plate trunks on metal4
-    # to the right, each track crossing the other trunks on its own layer
+    # to the right between VSS shields, each track crossing the other trunks
+    # on its own layer
     set left_edge [expr {-$pitch_x}]
     set right_edge [expr {$columns * $pitch_x + $side}]
+    set right_shield [expr {$right_edge + $clear + $trunk_width / 2.0}]
     for {set net 0} {$net < $count} {incr net} {
         set left($net) [expr {$left_edge - $clear - $trunk_width / 2.0 - $net * $trunk_pitch}]
-        set right($net) [expr {$right_edge + $clear + $trunk_width / 2.0 + $net * $trunk_pitch}]
+        set right($net) [expr {$right_shield + (2 * $net + 1) * $trunk_pitch}]
     }
 
+    # Every top-plate track runs from the first column to the last shield in
+    # every row, so all of them have the same length and cross the same trunks
+    set track_start [expr {$side / 2.0 - $stub / 2}]
+    set track_end [expr {$right_shield + 2 * $count * $trunk_pitch + $trunk_width / 2}]
     set top_span {}
     set bottom_span {}
     for {set net 0} {$net < $count} {incr net} {
         for {set row 0} {$row < $rows} {incr row} {
-            if {[info exists top($net,$row)]} {
-                set yt [expr {$row * $pitch_y + $side + $first_top + $net * $top_pitch + $top_width / 2.0}]
-                wire m3 $top_width [expr {$top($net,$row) - $stub / 2}] $yt \
-                    [expr {$right($net) + $trunk_width / 2}] $yt
-                lappend contacts [mim_cut via3 $right($net) $yt]
-                lappend top_span $yt
-            }
+            set yt [expr {$row * $pitch_y + $side + $first_top + 2 * $net * $top_pitch + $top_width / 2.0}]
+            wire m3 $top_width $track_start $yt $track_end $yt
+            lappend contacts [mim_cut via3 $right($net) $yt]
+            lappend top_span $yt
             if {[info exists bottom($net,$row)]} {
                 set yb [expr {$row * $pitch_y - $channel + $first_bottom + $net * $bottom_pitch}]
                 wire m2 $bottom_width [expr {$left($net) - $trunk_width / 2}] $yb \
@@ -317,16 +317,17 @@ proc gavel::mim_array {args} {
         lappend contacts [mim_cut via3 [expr {($bx1 + $bx2) / 2}] [expr {($by1 + $by2) / 2}]]
     }
 
-    # Shields below and above the top-plate tracks of every channel. The
-    # channel under the lowest row has no such tracks, and is shielded only
-    # inside the ring, where it looks like every other channel.
+    # Shields around the top-plate tracks of every channel. The channel
+    # under the lowest row has no such tracks, and is shielded only inside
+    # the ring, where it looks like every other channel.
     set xa [expr {-$pitch_x + $side / 2.0}]
     set xb [expr {$columns * $pitch_x + $side / 2.0}]
     set shields {}
     for {set row [expr {1 - $dummy_rows}]} {$row <= $rows} {incr row} {
-        set base [expr {($row - 1) * $pitch_y + $side + $top_width / 2.0}]
-        foreach y [list [expr {$base + $clear}] [expr {$base + $first_top + $count * $top_pitch}]] {
-            wire m3 $top_width [expr {$xa - 0.20}] $y [expr {$xb + 0.20}] $y
+        set base [expr {($row - 1) * $pitch_y + $side + $top_width / 2.0 + $clear}]
+        for {set index 0} {$index <= $count} {incr index} {
+            set y [expr {$base + 2 * $index * $top_pitch}]
+            wire m3 $top_width [expr {$xa - 0.20}] $y $track_end $y
             lappend contacts [mim_cut via3 $xa $y] [mim_cut via3 $xb $y]
             lappend shields $y
         }
@@ -347,6 +348,13 @@ proc gavel::mim_array {args} {
     }
     paint m4 $x_low $y_low [expr {-$pitch_x + $side - 0.08}] $y_high
     paint m4 [expr {$columns * $pitch_x + 0.08}] $y_low $x_high $y_high
+
+    # Shields beside every top-plate trunk, joined to the frame at the bottom
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {$right_shield + 2 * $index * $trunk_pitch}]
+        paint m4 [expr {$x - $half}] $y_low [expr {$x + $half}] $top_high
+    }
+    paint m4 $x_high $y_low $track_end [expr {$y_low + $trunk_width}]
     port VSS m4 $x_low [expr {$y_high - 0.40}] [expr {$x_low + 0.40}] $y_high
 
     # Contacts last, so no later paint replaces them
