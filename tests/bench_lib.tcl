@@ -4,7 +4,8 @@
 
 # Writes the deck with {vdd} set and the fixture and kit models included, runs
 # ngspice in its own folder and returns the printed figures as a dict. Fails
-# on an ngspice error or when an expected figure is missing.
+# on an ngspice error, on a line that ngspice ignored, or when an expected
+# figure is missing.
 proc bench_figures {deck fixture names {corner tt}} {
     global root
     set folder [file join $root build tests bench [file rootname [file tail $deck]]_[file rootname [file tail $fixture]]]
@@ -33,7 +34,7 @@ proc bench_figures {deck fixture names {corner tt}} {
     if {$code} {
         error "ngspice failed on $fixture"
     }
-    if {[regexp -line {^\s*Error|could not find|interrupted|measure .* failed} $output line]} {
+    if {[regexp -line {^\s*Error|could not find|interrupted|measure .* failed|^\s*Warning: .*ignored} $output line]} {
         error "ngspice reported '$line' on $fixture"
     }
 
