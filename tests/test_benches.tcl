@@ -103,3 +103,63 @@ test mim_worst_either_capacitor {
 test mim_missing_cell {
     must_fail {bench_figures bench/mim_ratio.sp tests/cases/bench/ratio_r3_worse.spice {ratio_error_pct}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# MIM node load
+# ------------------------------------------------------------------------------
+
+# Limit of a row in signoff/primitives.toml
+proc row_max {name} {
+    global root
+    set handle [open $root/signoff/primitives.toml]
+    set text [read $handle]
+    close $handle
+    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\nmax\\s*=\\s*(\[0-9.\]+)" $text -> limit]} {
+        error "row $name has no max in signoff/primitives.toml"
+    }
+    return $limit
+}
+
+# Plates of 100 fF, one top plate with 10 fF to VSS and 4 fF to the middle
+# one, at either end. Alone the loads are 114, 104 and 100 fF, so the spread
+# is 14 / 106 = 13.2075 %. Together the coupling carries no charge, the
+# loads are 110, 100 and 100 fF and the spread 10 / 103.333 = 9.6774 %.
+test mim_load_worst_either_end {
+    foreach {fixture first last} {mim_load_c1_worse 114 100 mim_load_c3_worse 100 114} {
+        set figures [bench_figures bench/mim_load.sp tests/cases/bench/$fixture.spice \
+            {load_alone_c1_ff load_alone_c2_ff load_alone_c3_ff load_all_c1_ff load_all_c2_ff
+             load_all_c3_ff plate_c1_ff extra_c1_ff extra_c3_ff spread_alone_pct spread_all_pct}]
+        check {abs([dict get $figures spread_alone_pct] - 13.207547) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures spread_all_pct] - 9.677419) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures load_alone_c1_ff] - $first) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures load_alone_c2_ff] - 104) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures load_alone_c3_ff] - $last) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures load_all_c1_ff] - $first + 4) < 1e-4 || $first == 100} "$fixture $figures"
+        check {abs([dict get $figures load_all_c2_ff] - 100) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures plate_c1_ff] - 100) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures extra_c1_ff] - ($first - 100)) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures extra_c3_ff] - ($last - 100)) < 1e-4} "$fixture $figures"
+    }
+}
+
+# C3 of 100.505 fF gives 0.505 / 100.1683 = 0.5042 %, just past the rows,
+# and 100.5 fF gives 0.4992 %, just inside
+test mim_load_limits {
+    foreach row {mim_load_spread_alone mim_load_spread_all} figure {spread_alone_pct spread_all_pct} {
+        set limit [row_max $row]
+        set past [bench_figures bench/mim_load.sp tests/cases/bench/mim_load_past_limit.spice $figure]
+        set inside [bench_figures bench/mim_load.sp tests/cases/bench/mim_load_inside_limit.spice $figure]
+        check {abs([dict get $past $figure] - 0.504151) < 1e-4} $past
+        check {abs([dict get $inside $figure] - 0.499168) < 1e-4} $inside
+        check {[dict get $past $figure] > $limit && [dict get $past $figure] < $limit + 0.01} "$row $limit"
+        check {[dict get $inside $figure] <= $limit} "$row $limit"
+    }
+}
+
+test mim_load_missing_cell {
+    must_fail {bench_figures bench/mim_load.sp tests/cases/bench/ratio_r3_worse.spice {spread_all_pct}} "*"
+}
+
+test mim_load_garbled_cell {
+    must_fail {bench_figures bench/mim_load.sp tests/cases/bench/mim_load_garbled.spice {spread_all_pct}} "*"
+}
