@@ -125,20 +125,26 @@ proc row_max {name} {
 # is 14 / 106 = 13.2075 %. Together the coupling carries no charge, the
 # loads are 110, 100 and 100 fF and the spread 10 / 103.333 = 9.6774 %.
 test mim_load_worst_either_end {
-    foreach {fixture first last} {mim_load_c1_worse 114 100 mim_load_c3_worse 100 114} {
+    foreach {fixture alone driven} {
+        mim_load_c1_worse {114 104 100} {110 100 100}
+        mim_load_c3_worse {100 104 114} {100 100 110}
+    } {
         set figures [bench_figures bench/mim_load.sp tests/cases/bench/$fixture.spice \
             {load_alone_c1_ff load_alone_c2_ff load_alone_c3_ff load_all_c1_ff load_all_c2_ff
-             load_all_c3_ff plate_c1_ff extra_c1_ff extra_c3_ff spread_alone_pct spread_all_pct}]
+             load_all_c3_ff plate_c1_ff plate_c3_ff extra_c1_ff extra_c3_ff spread_alone_pct
+             spread_all_pct}]
         check {abs([dict get $figures spread_alone_pct] - 13.207547) < 1e-4} "$fixture $figures"
         check {abs([dict get $figures spread_all_pct] - 9.677419) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures load_alone_c1_ff] - $first) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures load_alone_c2_ff] - 104) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures load_alone_c3_ff] - $last) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures load_all_c1_ff] - $first + 4) < 1e-4 || $first == 100} "$fixture $figures"
-        check {abs([dict get $figures load_all_c2_ff] - 100) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures plate_c1_ff] - 100) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures extra_c1_ff] - ($first - 100)) < 1e-4} "$fixture $figures"
-        check {abs([dict get $figures extra_c3_ff] - ($last - 100)) < 1e-4} "$fixture $figures"
+        foreach index {1 2 3} load $alone {
+            check {abs([dict get $figures load_alone_c${index}_ff] - $load) < 1e-4} "$fixture $figures"
+        }
+        foreach index {1 2 3} load $driven {
+            check {abs([dict get $figures load_all_c${index}_ff] - $load) < 1e-4} "$fixture $figures"
+        }
+        foreach index {1 3} load [list [lindex $alone 0] [lindex $alone 2]] {
+            check {abs([dict get $figures plate_c${index}_ff] - 100) < 1e-4} "$fixture $figures"
+            check {abs([dict get $figures extra_c${index}_ff] - ($load - 100)) < 1e-4} "$fixture $figures"
+        }
     }
 }
 
