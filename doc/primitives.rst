@@ -121,20 +121,32 @@ of one NMOS unit predicts 9.9 uA per unit at the bench's gate voltage against
 
 A unit is given by its capacitance, and its side follows from the model that
 signoff simulates, C = 2.0 fF/um2 x (s + 0.15 um)^2 at tt, so a 16.25 fF unit
-is 2.70 um square and the model gives 16.245 fF. Extraction adds about
-0.76 fF of wiring a unit. The ratio bench drives each top plate of
-gavel_mim_array_c16p25_u8_n3_d1 in turn at 1 MHz and reads the bottom-plate
-currents. The figures are given in the table below.
+is 2.70 um square and the model gives 16.245 fF. Every top-plate track runs
+between two VSS shields on metal3 over the whole width of the array, and every
+top-plate trunk between two VSS shields on metal4, so each capacitor sees the
+same neighbourhood. The shields cost 16 to 23 % of bounding box.
+gavel_mim_array_c16p25_u8_n3_d1 is 2,291 um2 and
+gavel_mim_array_c200_u4_n4_d1 8,485 um2 in the lvs figures of ``signoff run
+signoff/primitives.toml``, against 1,900 um2 and 7,324 um2 in Magic's
+bounding box of the drawing without them.
+
+5.1 Ratio
+---------
+
+Extraction adds about 0.76 fF of wiring a unit. The ratio bench drives each
+top plate of gavel_mim_array_c16p25_u8_n3_d1 in turn at 1 MHz and reads the
+bottom-plate currents. The figures of ``signoff sim signoff/primitives.toml
+mim_ratio --samples 0`` are given in the table below.
 
 =========  ===========  ===========  ==================
 corner     C1           unit         ratio error
 =========  ===========  ===========  ==================
-tt         136.1 fF     17.008 fF    0.048 %
-ss_hot     160.87 fF    20.104 fF    0.041 %
-ff_cold    114.22 fF    14.273 fF    0.058 %
+tt         136.1 fF     17.007 fF    0.044 %
+ss_hot     160.86 fF    20.103 fF    0.037 %
+ff_cold    114.22 fF    14.272 fF    0.053 %
 =========  ===========  ===========  ==================
 
-Over 30 samples at tt the error ranged from 0.0044 % to 0.242 %. The model's
+Over 30 samples at tt the error ranged from 0.029 % to 0.206 %. The model's
 mismatch is 0.47 % over the square root of the unit area in um2.
 
 Hand check: C1 = 8 x 2.0 x (2.70 + 0.15)^2 = 129.96 fF, and the extracted
@@ -144,3 +156,52 @@ The unit moves by +19 % and -17 % over the capacitor corners, so a replica
 sized at 95 fF reads about 113 fF at ss_hot, above the smallest sense
 capacitance with its pin (98.75 fF). The detector's sizing must allow for
 this, and the interval counter must count a signed interval.
+
+5.2 Node load
+-------------
+
+In the detector each top plate is a detection node and every bottom plate
+is on VSS, so the load that a driver sees is the plate capacitance plus the
+top plate's wiring to VSS, to the substrate and to the other plates. The load
+bench drives the top plates of gavel_mim_array_c16p25_u8_n3_d1 at 1 MHz with
+every bottom plate on VSS, once each alone with the other top plates held
+and once all together in phase, and reads the top-plate currents. The spread
+is the largest minus the smallest of the three loads over their mean. The
+figures of ``signoff sim signoff/primitives.toml mim_load`` at all corners
+are given in the table below.
+
+=========  ========================  ========================  ================
+corner     alone, C1 / C2 / C3       together, C1 / C2 / C3    spread, alone / together
+=========  ========================  ========================  ================
+tt         180.87 / 180.92 / 180.53  174.87 / 174.89 / 174.97  0.215 % / 0.054 %
+ss_hot     205.63 / 205.68 / 205.29  199.64 / 199.66 / 199.73  0.189 % / 0.047 %
+ff_cold    158.99 / 159.04 / 158.65  153.00 / 153.01 / 153.09  0.245 % / 0.061 %
+=========  ========================  ========================  ================
+
+Loads are in fF. The load minus the plate-to-plate capacitance of the ratio
+bench (extra_cN_ff) is 44.77, 44.88 and 44.49 fF at every corner. With the
+6.14 fF of wiring between the plates, 50.9 fF of the 180.9 fF that C1 presents
+alone at tt does not follow the MIM corners, and 44.9 fF with all top plates
+driven. The detector's replicas must therefore be sized from these loads, not
+from the plate capacitance. The 6 fF between alone and together is the
+coupling from each top plate to the other two. Both spread rows hold 0.5 %,
+and ``signoff run signoff/primitives.toml`` gave the same spreads.
+
+The drawing before the shields were interleaved gave 168.37 / 169.49 /
+167.15 fF alone and 152.00 / 141.66 / 151.42 fF together at tt, a spread of
+1.39 % and 6.97 % (8.18 % together at ff_cold), from the same bench. The
+cause was the order of the top-plate tracks, not the end dummies. The middle
+track had a signal track on both sides and the outer ones a shield on one
+side, which gave 13.3, 2.9 and 11.4 fF to VSS and 14.2 fF and 13.6 fF
+between neighbouring tracks.
+
+Hand check of C1 alone at tt from build/extracted/
+gavel_mim_array_c16p25_u8_n3_d1.spice of ``signoff extract``: the plates give
+129.96 fF, and the extracted capacitances on T1 add 6.14 fF to B1, 0.22 fF
+to B2 and B3, 6.00 fF to T2 and T3, 35.45 fF to VSS and 3.12 fF to the
+substrate, which is on ground. The sum is 180.87 fF, equal to the bench, and
+without the 6.00 fF to the other top plates 174.87 fF, equal to the bench
+with all top plates driven.
+
+The load rows are held at the three corners without mismatch samples. The
+kit's mismatch moves only the plates, which the ratio row holds.
