@@ -203,6 +203,57 @@ sized at 95 fF reads about 113 fF at ss_hot, above the smallest sense
 capacitance with its pin (98.75 fF). The detector's sizing must allow for
 this, and the interval counter must count a signed interval.
 
+5.2 Node load
+-------------
+
+In the detector each top plate is a detection node and every bottom plate
+is on VSS, so the load that a driver sees is the plate capacitance plus the
+top plate's wiring to VSS, to the substrate and to the other plates. The load
+bench drives the top plates of gavel_mim_array_c16p25_u8_n3_d1 at 1 MHz with
+every bottom plate on VSS, once each alone with the other top plates held
+and once all together in phase, and reads the top-plate currents. The spread
+is the largest minus the smallest of the three loads over their mean. The
+figures of ``signoff sim signoff/primitives.toml mim_load`` at all corners
+are given in the table below.
+
+=========  ========================  ========================  ================
+corner     alone, C1 / C2 / C3       together, C1 / C2 / C3    spread, alone / together
+=========  ========================  ========================  ================
+tt         180.87 / 180.92 / 180.53  174.87 / 174.89 / 174.97  0.215 % / 0.054 %
+ss_hot     205.63 / 205.68 / 205.29  199.64 / 199.66 / 199.73  0.189 % / 0.047 %
+ff_cold    158.99 / 159.04 / 158.65  153.00 / 153.01 / 153.09  0.245 % / 0.061 %
+=========  ========================  ========================  ================
+
+Loads are in fF. The load minus the plate-to-plate capacitance of the ratio
+bench (extra_cN_ff) is 44.77, 44.88 and 44.49 fF at every corner. With the
+6.14 fF of wiring between the plates, 50.9 fF of the 180.9 fF that C1 presents
+alone at tt does not follow the MIM corners, and 44.9 fF with all top plates
+driven. The detector's replicas must therefore be sized from these loads, not
+from the plate capacitance. The 6 fF between alone and together is the
+coupling from each top plate to the other two. Both spread rows hold 0.5 %,
+and ``signoff run signoff/primitives.toml`` gave the same spreads.
+
+The drawing before the shields were interleaved gave 168.37 / 169.49 /
+167.15 fF alone and 152.00 / 141.66 / 151.42 fF together at tt, a spread of
+1.39 % and 6.97 % (8.18 % together at ff_cold), from the same bench. The
+cause was the order of the top-plate tracks, not the end dummies. The middle
+track had a signal track on both sides and the outer ones a shield on one
+side, which gave 13.3, 2.9 and 11.4 fF to VSS and 14.2 fF and 13.6 fF
+between neighbouring tracks.
+
+Hand check of C1 alone at tt from build/extracted/
+gavel_mim_array_c16p25_u8_n3_d1.spice of ``signoff extract``: the plates give
+129.96 fF, and the extracted capacitances on T1 add 6.14 fF to B1, 0.22 fF
+to B2 and B3, 6.00 fF to T2 and T3, 35.45 fF to VSS and 3.12 fF to the
+substrate, which is on ground. The sum is 180.87 fF, equal to the bench, and
+without the 6.00 fF to the other top plates 174.87 fF, equal to the bench
+with all top plates driven.
+
+The load rows are held at the three corners without mismatch samples. The
+kit's mismatch moves only the plates, which the ratio row holds.
+
+6 Layout query
+==============
 
 The layout query reads each built cell's .mag and the .ext that Magic
 extracts from it, and checks what LVS and DRC cannot see. ``make
@@ -259,7 +310,7 @@ resistor's body with both heads. The outline may touch the ring's inner
 edge. The n-well limit is measured as a square grow of the ring's outer
 edge.
 
-``make check-layout`` passed on all 24 cells of the sweep, and ``tclsh
+``make check-layout`` passed on all 26 cells of the sweep, and ``tclsh
 tests/run.tcl`` passed the query's tests, which run the cases of
 tests/cases/query through Magic.
 
@@ -284,55 +335,3 @@ The query does not prove the following.
   outline. MIM capacitors are not checked against any ring, and a notch
   in a closed ring counts as inside it.
 * A dummy's body is checked only through its ring.
-=======
-5.2 Node load
--------------
-
-In the detector each top plate is a detection node and every bottom plate
-is on VSS, so the load that a driver sees is the plate capacitance plus the
-top plate's wiring to VSS, to the substrate and to the other plates. The load
-bench drives the top plates of gavel_mim_array_c16p25_u8_n3_d1 at 1 MHz with
-every bottom plate on VSS, once each alone with the other top plates held
-and once all together in phase, and reads the top-plate currents. The spread
-is the largest minus the smallest of the three loads over their mean. The
-figures of ``signoff sim signoff/primitives.toml mim_load`` at all corners
-are given in the table below.
-
-=========  ========================  ========================  ================
-corner     alone, C1 / C2 / C3       together, C1 / C2 / C3    spread, alone / together
-=========  ========================  ========================  ================
-tt         180.87 / 180.92 / 180.53  174.87 / 174.89 / 174.97  0.215 % / 0.054 %
-ss_hot     205.63 / 205.68 / 205.29  199.64 / 199.66 / 199.73  0.189 % / 0.047 %
-ff_cold    158.99 / 159.04 / 158.65  153.00 / 153.01 / 153.09  0.245 % / 0.061 %
-=========  ========================  ========================  ================
-
-Loads are in fF. The load minus the plate-to-plate capacitance of the ratio
-bench (extra_cN_ff) is 44.77, 44.88 and 44.49 fF at every corner. With the
-6.14 fF of wiring between the plates, 50.9 fF of the 180.9 fF that C1 presents
-alone at tt does not follow the MIM corners, and 44.9 fF with all top plates
-driven. The detector's replicas must therefore be sized from these loads, not
-from the plate capacitance. The 6 fF between alone and together is the
-coupling from each top plate to the other two. Both spread rows hold 0.5 %,
-and ``signoff run signoff/primitives.toml`` gave the same spreads.
-
-The drawing before the shields were interleaved gave 168.37 / 169.49 /
-167.15 fF alone and 152.00 / 141.66 / 151.42 fF together at tt, a spread of
-1.39 % and 6.97 % (8.18 % together at ff_cold), from the same bench. The
-cause was the order of the top-plate tracks, not the end dummies. The middle
-track had a signal track on both sides and the outer ones a shield on one
-side, which gave 13.3, 2.9 and 11.4 fF to VSS and 14.2 fF and 13.6 fF
-between neighbouring tracks.
-
-Hand check of C1 alone at tt from build/extracted/
-gavel_mim_array_c16p25_u8_n3_d1.spice of ``signoff extract``: the plates give
-129.96 fF, and the extracted capacitances on T1 add 6.14 fF to B1, 0.22 fF
-to B2 and B3, 6.00 fF to T2 and T3, 35.45 fF to VSS and 3.12 fF to the
-substrate, which is on ground. The sum is 180.87 fF, equal to the bench, and
-without the 6.00 fF to the other top plates 174.87 fF, equal to the bench
-with all top plates driven.
-
-The load rows are held at the three corners without mismatch samples. The
-kit's mismatch moves only the plates, which the ratio row holds.
-
-6 Layout query
-=======
