@@ -7,6 +7,7 @@ export PDK_ROOT
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := primitives readout pierce
 SOURCES  := $(wildcard layout/gavel/*.tcl) $(wildcard layout/cells/*.tcl) $(wildcard netlist/*.tcl)
+TABLES   := layout/cells/sweep.tcl layout/cells/parts.tcl
 
 .PHONY: all layouts netlists test check-layout signoff check clean
 
@@ -16,17 +17,22 @@ all: layouts netlists
 # Build
 # ------------------------------------------------------------------------------
 
-layouts: build/primitives.cells
+layouts: build/primitives.cells build/readout.cells
 
 build/primitives.cells: $(SOURCES)
 	mkdir -p build
 	$(MAGIC) layout/cells/build.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	tail -1 build/layout.log
 
+# Blocks follow the primitives, because both write the same primitive cells
+build/readout.cells: $(SOURCES) build/primitives.cells
+	$(MAGIC) layout/cells/blocks.tcl </dev/null >build/blocks.log 2>&1 || { tail -20 build/blocks.log; exit 1; }
+	tail -1 build/blocks.log
+
 netlists: build/netlist/.done
 
 build/netlist/.done: $(SOURCES) netlist/netlister.tcl
-	tclsh netlist/netlister.tcl layout/cells/sweep.tcl build/netlist >/dev/null
+	tclsh netlist/netlister.tcl $(TABLES) build/netlist >/dev/null
 	touch $@
 
 # ------------------------------------------------------------------------------

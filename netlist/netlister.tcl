@@ -86,16 +86,43 @@ proc netlist::write {proc options folder} {
     return $name
 }
 
+# Sweep tables set sweep (proc, options, ...), parts tables set parts (key,
+# {proc options}, ...) for the primitives that the blocks place
+proc netlist::table_entries {path} {
+    set entries {}
+    namespace eval ::netlist::table {}
+    namespace eval ::netlist::table [list source $path]
+    if {[info exists ::netlist::table::sweep]} {
+        lappend entries {*}$::netlist::table::sweep
+    }
+    if {[info exists ::netlist::table::parts]} {
+        foreach {key part} $::netlist::table::parts {
+            if {[llength $part] != 2} {
+                error "part '$key' of $path is not a proc and its options"
+            }
+            lappend entries {*}$part
+        }
+    }
+    namespace delete ::netlist::table
+    if {![llength $entries]} {
+        error "$path sets neither sweep nor parts"
+    }
+    return $entries
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: netlister.tcl SWEEP_FILE OUTPUT_FOLDER"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: netlister.tcl TABLE_FILE... OUTPUT_FOLDER"
         exit 2
     }
-    lassign $argv sweep_file folder
+    set folder [lindex $argv end]
     if {[catch {
-        source $sweep_file
+        set entries {}
+        foreach path [lrange $argv 0 end-1] {
+            lappend entries {*}[netlist::table_entries $path]
+        }
         file mkdir $folder
-        foreach {proc options} $sweep {
+        foreach {proc options} $entries {
             if {[info commands netlist::$proc] eq ""} {
                 error "no netlist for primitive '$proc'"
             }

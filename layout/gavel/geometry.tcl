@@ -102,6 +102,28 @@ proc gavel::save_cell {name folder} {
     magic::select clear
 }
 
+# Draws a primitive of the parts table once per Magic run and returns its name
+proc gavel::part {key folder} {
+    variable parts
+    if {![info exists parts] || ![dict exists $parts $key]} {
+        error "gavel::part: no part '$key' in the parts table"
+    }
+    lassign [dict get $parts $key] proc options
+    set name [dict get [${proc}_params {*}$options] name]
+    if {$name ni [magic::cellname list allcells]} {
+        $proc {*}$options -folder $folder
+    }
+    return $name
+}
+
+# Places an instance with its origin at x, y in um
+proc gavel::place {cell instance x y {orientation 0}} {
+    magic::box values 0 0 0 0
+    magic::getcell $cell child 0 0 parent [snap $x]um [snap $y]um $orientation
+    magic::identify $instance
+    magic::select clear
+}
+
 proc gavel::bbox {} {
     magic::select top cell
     set values [magic::box values]
