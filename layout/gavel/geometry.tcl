@@ -93,6 +93,7 @@ proc gavel::start_cell {name} {
 }
 
 proc gavel::save_cell {name folder} {
+    variable mag_folder [file normalize $folder/mag]
     file mkdir $folder/mag $folder/gds
     magic::load $name -silent
     magic::select top cell
@@ -122,6 +123,61 @@ proc gavel::place {cell instance x y {orientation 0}} {
     magic::getcell $cell child 0 0 parent [snap $x]um [snap $y]um $orientation
     magic::identify $instance
     magic::select clear
+}
+
+# Box of a port label of a saved cell in um, read from its .mag, because
+# Magic without a window cannot find labels of a cell other than the edit cell
+proc gavel::port_box {cell name} {
+    variable mag_folder
+    set path [file join $mag_folder $cell.mag]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^[rf]label \S+ (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (.+)$} $line -> x1 y1 x2 y2 label]} {
+            if {[lindex $label end] eq $name} {
+                set found [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "gavel::port_box: $cell has no label $name"
+    }
+    set result {}
+    foreach value $found {
+        lappend result [expr {$value * $unit}]
+    }
+    return $result
+}
+
+# Centre of a port of an instance placed unrotated at x, y
+proc gavel::port_at {cell name x y} {
+    lassign [port_box $cell $name] x1 y1 x2 y2
+    return [list [snap [expr {$x + ($x1 + $x2) / 2.0}]] [snap [expr {$y + ($y1 + $y2) / 2.0}]]]
+}
+
+# Places an instance and flattens it into the edit cell, dropping its labels.
+# Magic extracts a res_high_po that sits in a subcell of the extracted cell as
+# res_generic_po, so resistor arrays are flattened into the blocks.
+proc gavel::place_flat {cell instance x y} {
+    place $cell $instance $x $y
+    lassign [cell_box $cell] x1 y1 x2 y2
+    magic::flatten -doinplace $instance
+    area [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    magic::erase labels
+}
+
+# Bounding box of a drawn cell in um
+proc gavel::cell_box {cell} {
+    set edit [magic::cellname list self]
+    magic::load $cell -silent
+    set box [bbox]
+    magic::load $edit -silent
+    return $box
 }
 
 proc gavel::bbox {} {
@@ -211,6 +267,12 @@ proc gavel::via_m1_m2 {x1 y1 x2 y2} {
 
 # Via of the given kind centred on a point
 proc gavel::via_at {kind x y} {
+    if {[llength $kind] > 1} {
+        foreach step $kind {
+            via_at $step $x $y
+        }
+        return
+    }
     switch -- $kind {
         mcon {
             via_li_m1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -218,10 +280,25 @@ proc gavel::via_at {kind x y} {
         via1 {
             via_m1_m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
+        via2 {
+            paint m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            paint m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        }
+        via3 {
+            paint m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+            paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            paint m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        }
         default {
             error "gavel::via_at: unknown via '$kind'"
         }
     }
+}
+
+# Met3 landing of a lone via stack, tall enough for the minimum met3 area
+proc gavel::pad {x y} {
+    paint m3 [expr {$x - 0.165}] [expr {$y - 0.37}] [expr {$x + 0.165}] [expr {$y + 0.37}]
 }
 
 # ------------------------------------------------------------------------------
