@@ -218,7 +218,29 @@ If the 8 kOhm of Rdet is read as a tt value, the ss_hot value is 9.46 kOhm.
 The sense node then settles for 6.50 time constants, and the pole is 27.4
 times fc at 90 MHz/V, so both detection bounds still hold.
 
-6 Checks
+6 Measured VCO gain
+===================
+
+The vco bench measures Kvco on the extracted VCO as the slope of the 0.15 V
+segment of VCTRL that holds 40 MHz (``signoff sim signoff/readout.toml vco
+--at vdd=1.8`` at each corner, capacitance-only extraction). The script was rerun with each
+corner's Kvco and that corner's R and C from section 5, and
+``make sizing-report`` writes its whole output to doc/loop_corners.txt, which
+a test regenerates and compares. The figures are given in the table below.
+
+=========  ===========  =========  =======  =========  ======  ==========
+corner     Kvco         fn         damping  fc         REF/fc  margin
+=========  ===========  =========  =======  =========  ======  ==========
+tt         84.1 MHz/V   1.460 MHz  0.991    2.836 MHz  14.1    53.9 deg
+ss_hot     69.2 MHz/V   1.218 MHz  1.155    2.696 MHz  14.8    55.2 deg
+ff_cold    95.4 MHz/V   1.697 MHz  0.817    2.820 MHz  14.2    50.9 deg
+=========  ===========  =========  =======  =========  ======  ==========
+
+Every bound holds at every corner. At the values in force the four bounds
+hold for Kvco from about 25 to 122 MHz/V at 6 uA of pump current, which
+sets the limits of the vco_gain row with room for the spread of Icp.
+
+7 Checks
 ========
 
 Hand check at the starting point: Kvco in rad/s/V over 2 pi is 60e6, so fn is

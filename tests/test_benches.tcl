@@ -113,6 +113,38 @@ test mirror_pair_missing_cell {
 }
 
 # ------------------------------------------------------------------------------
+# VCO
+# ------------------------------------------------------------------------------
+
+# Sine fixtures with a known frequency law. The linear one holds 40 MHz at
+# 0.9 V on a 50 MHz/V line. The square-law one runs 12, 14.25, 21, 32.25
+# and 48 MHz at the five points, so 40 MHz lies on the last segment, whose
+# slope is 105 MHz/V, at 1.02381 V. Both draw 30 uA from 1.8 V.
+test vco_frequency_law {
+    foreach {fixture fmin fmax kvco lock} {
+        vco_linear 20 50 50 0.9
+        vco_square 12 48 105 1.02381
+    } {
+        set figures [bench_figures bench/vco.sp tests/cases/bench/$fixture.spice \
+            {fmin_mhz fmax_mhz kvco_mhz_per_v lock_vctrl_v vco_idd_ua}]
+        check {abs([dict get $figures fmin_mhz] - $fmin) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures fmax_mhz] - $fmax) < 1e-3} "$fixture $figures"
+        check {abs([dict get $figures kvco_mhz_per_v] - $kvco) < 1e-2} "$fixture $figures"
+        check {abs([dict get $figures lock_vctrl_v] - $lock) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures vco_idd_ua] - 30.0) < 1e-3} "$fixture $figures"
+    }
+}
+
+# 45 to 60 MHz never holds 40 MHz, so the gain must not be printed
+test vco_gain_needs_40_mhz {
+    must_fail {bench_figures bench/vco.sp tests/cases/bench/vco_out_of_range.spice {kvco_mhz_per_v}} "*kvco_mhz_per_v missing*"
+}
+
+test vco_missing_cell {
+    must_fail {bench_figures bench/vco.sp tests/cases/bench/mirror_high_end.spice {fmin_mhz}} "*"
+}
+
+# ------------------------------------------------------------------------------
 # MIM ratio
 # ------------------------------------------------------------------------------
 

@@ -15,12 +15,14 @@ proc block::vco {folder} {
     # ------------------------------------------------------------------------
     # Tracks
     # ------------------------------------------------------------------------
-    set vn_y     1.325
-    set ring_y   2.69
-    set vp_y     4.055
-    set loop_y   5.5
-    set vdd_y    7.115
-    set vss_y    -0.735
+    # Rails run along the stages' ports and the middle of their tap rings.
+    lassign [gavel::cell_box $stage] - stage_bottom - stage_top
+    set vn_y     [lindex [gavel::port_at $stage VN 0 0] 1]
+    set ring_y   [lindex [gavel::port_at $stage IN 0 0] 1]
+    set vp_y     [lindex [gavel::port_at $stage VP 0 0] 1]
+    set vdd_y    [expr {$stage_top - 0.385}]
+    set vss_y    [expr {$stage_bottom + 0.205}]
+    set loop_y   [expr {$vp_y + 2.0}]
     set s1_y     -4.0
     set s0_y     -8.7
     set pad_y    -1.0
@@ -29,7 +31,9 @@ proc block::vco {folder} {
     # ------------------------------------------------------------------------
     # Ring and output buffers
     # ------------------------------------------------------------------------
-    # Stages and buffers abut, so their wells and tap rings merge.
+    # Stages abut, so their wells and tap rings merge, and so do the two
+    # buffers. The buffers stand a well spacing apart and take their own
+    # heights, so either part can change size alone.
     set pitch 4.9
     set xs {}
     for {set index 0} {$index < 5} {incr index} {
@@ -37,11 +41,16 @@ proc block::vco {folder} {
         gavel::place $stage stage$index $x 0
         lappend xs $x
     }
-    lassign [gavel::cell_box $buffer] bx1 - bx2 -
-    set buffer_xs [list [expr {5 * $pitch}] [expr {5 * $pitch + $bx2 - $bx1}]]
+    lassign [gavel::cell_box $stage] - - stage_right -
+    lassign [gavel::cell_box $buffer] bx1 by1 bx2 by2
+    set buffer_x [expr {4 * $pitch + $stage_right + 1.4 - $bx1}]
+    set buffer_xs [list $buffer_x [expr {$buffer_x + $bx2 - $bx1}]]
     foreach x $buffer_xs index {1 2} {
         gavel::place $buffer buffer$index $x 0
     }
+    set buffer_ring_y [lindex [gavel::port_at $buffer IN 0 0] 1]
+    set buffer_vdd_y  [expr {$by2 - 0.385}]
+    set buffer_vss_y  [expr {$by1 + 0.205}]
 
     set ins {}
     set outs {}
@@ -49,12 +58,6 @@ proc block::vco {folder} {
         lappend ins [lindex [gavel::port_at $stage IN $x 0] 0]
         lappend outs [lindex [gavel::port_at $stage OUT $x 0] 0]
     }
-    foreach x $buffer_xs {
-        lappend ins [lindex [gavel::port_at $buffer IN $x 0] 0]
-        lappend outs [lindex [gavel::port_at $buffer OUT $x 0] 0]
-    }
-
-    # each output to the next input, the last stage also to the first buffer
     foreach x $ins {
         gavel::via_at via2 $x $ring_y
     }
@@ -76,6 +79,25 @@ proc block::vco {folder} {
     }
     gavel::wire m3 $track [expr {$first - 0.165}] $loop_y [expr {$last + 0.165}] $loop_y
 
+    # last stage to the first buffer, jogging on met4 in the gap
+    set buffer_in  [lindex [gavel::port_at $buffer IN $buffer_x 0] 0]
+    set buffer_mid [lindex [gavel::port_at $buffer OUT $buffer_x 0] 0]
+    set next_in    [lindex [gavel::port_at $buffer IN [lindex $buffer_xs 1] 0] 0]
+    set out        [lindex [gavel::port_at $buffer OUT [lindex $buffer_xs 1] 0] 0]
+    set jog_x [expr {$buffer_x + $bx1 - 0.7}]
+    gavel::wire m3 $track [expr {$last - 0.165}] $ring_y [expr {$jog_x + 0.165}] $ring_y
+    if {abs($ring_y - $buffer_ring_y) > 0.01} {
+        gavel::via_at via3 $jog_x $ring_y
+        gavel::via_at via3 $jog_x $buffer_ring_y
+        gavel::wire m4 $track $jog_x [expr {min($ring_y, $buffer_ring_y) - 0.165}] \
+            $jog_x [expr {max($ring_y, $buffer_ring_y) + 0.165}]
+    }
+    foreach x [list $buffer_in $buffer_mid $next_in $out] {
+        gavel::via_at via2 $x $buffer_ring_y
+    }
+    gavel::wire m3 $track [expr {$jog_x - 0.165}] $buffer_ring_y [expr {$buffer_in + 0.165}] $buffer_ring_y
+    gavel::wire m3 $track [expr {$buffer_mid - 0.165}] $buffer_ring_y [expr {$next_in + 0.165}] $buffer_ring_y
+
     # ------------------------------------------------------------------------
     # Starving gates of the ring
     # ------------------------------------------------------------------------
@@ -95,43 +117,45 @@ proc block::vco {folder} {
     # A buffer's NMOS starving gate rises to VDD on met4, its PMOS starving
     # gate jogs right on met3 and falls to VSS, so the two never cross.
     foreach x $buffer_xs {
-        set vn_x [lindex [gavel::port_at $buffer VN $x 0] 0]
-        gavel::via_at {via1 via2 via3} $vn_x $vn_y
-        gavel::pad $vn_x $vn_y
-        gavel::via_at via3 $vn_x $vdd_y
-        gavel::wire m4 $track $vn_x [expr {$vn_y - 0.165}] $vn_x [expr {$vdd_y + 0.165}]
+        lassign [gavel::port_at $buffer VN $x 0] gate_x gate_y
+        gavel::via_at {via1 via2 via3} $gate_x $gate_y
+        gavel::pad $gate_x $gate_y
+        gavel::via_at via3 $gate_x $vdd_y
+        gavel::wire m4 $track $gate_x [expr {$gate_y - 0.165}] $gate_x [expr {$vdd_y + 0.165}]
 
-        set vp_x [lindex [gavel::port_at $buffer VP $x 0] 0]
-        set drop_x [expr {$vp_x + 0.715}]
-        gavel::via_at {via1 via2} $vp_x $vp_y
-        gavel::wire m3 $track [expr {$vp_x - 0.165}] $vp_y [expr {$drop_x + 0.165}] $vp_y
-        gavel::via_at via3 $drop_x $vp_y
+        lassign [gavel::port_at $buffer VP $x 0] gate_x gate_y
+        set drop_x [expr {$gate_x + 0.715}]
+        gavel::via_at {via1 via2} $gate_x $gate_y
+        gavel::wire m3 $track [expr {$gate_x - 0.165}] $gate_y [expr {$drop_x + 0.165}] $gate_y
+        gavel::via_at via3 $drop_x $gate_y
         gavel::via_at via3 $drop_x $vss_y
-        gavel::wire m4 $track $drop_x [expr {$vss_y - 0.165}] $drop_x [expr {$vp_y + 0.165}]
-        set rail_end [expr {$drop_x + 0.5}]
+        gavel::wire m4 $track $drop_x [expr {$vss_y - 0.165}] $drop_x [expr {$gate_y + 0.165}]
+        set rail_end [expr {$x + 3.2}]
     }
 
     # ------------------------------------------------------------------------
     # Current mirror of the bias
     # ------------------------------------------------------------------------
+    # The mirror's n-well ring lines up under the VDD rail.
     set mirror_x -12.0
-    set mirror_y 4.5
+    lassign [gavel::cell_box $mirror] mirror_left - mirror_right mirror_top
+    set mirror_y [expr {$vdd_y - ($mirror_top - 0.385)}]
     gavel::place $mirror mirror $mirror_x $mirror_y
     lassign [gavel::port_at $mirror IN $mirror_x $mirror_y] in_x in_y
     lassign [gavel::port_at $mirror OUT $mirror_x $mirror_y] out_x out_y
-    lassign [gavel::port_at $mirror VDD $mirror_x $mirror_y] vdd_x vdd_pin_y
 
-    # diode node on the VP rail, copy into the VN diode
+    # diode node down to the VP rail, copy down to the VN rail over it
     gavel::via_at via2 $in_x $in_y
-    gavel::wire m3 $track $in_x [expr {$in_y - 0.165}] $in_x $vp_y
-    gavel::via_at via2 $out_x $out_y
-    gavel::wire m3 $track $out_x [expr {$vn_y - 0.165}] $out_x [expr {$out_y + 0.165}]
+    gavel::wire m3 $track $in_x [expr {$in_y + 0.165}] $in_x $vp_y
+    gavel::via_at {via2 via3} $out_x $out_y
+    gavel::pad $out_x $out_y
+    gavel::via_at via3 $out_x $vn_y
+    gavel::wire m4 $track $out_x [expr {$vn_y - 0.165}] $out_x [expr {$out_y + 0.165}]
 
-    # n-well ring up to VDD
-    gavel::via_at {via1 via2 via3} $vdd_x $vdd_pin_y
-    gavel::pad $vdd_x $vdd_pin_y
-    gavel::via_at via3 $vdd_x $vdd_y
-    gavel::wire m4 $track $vdd_x [expr {$vdd_pin_y - 0.165}] $vdd_x [expr {$vdd_y + 0.165}]
+    foreach x [list [expr {$mirror_x + $mirror_left + 0.5}] [expr {$mirror_x + $mirror_right - 0.5}]] {
+        gavel::via_at {via1 via2} $x $vdd_y
+    }
+    set vdd_x [expr {$mirror_x + $mirror_left + 0.2}]
 
     # ------------------------------------------------------------------------
     # NMOS bias devices
@@ -218,9 +242,14 @@ proc block::vco {folder} {
     gavel::wire m3 $track [expr {$tie_x - 0.165}] $vss_y $rail_end $vss_y
 
     # rails to the tap rings of the ring and buffers, once per part
-    foreach x [concat $xs $buffer_xs] {
+    foreach x $xs {
         gavel::via_at {via1 via2} [expr {$x + 1.5}] $vdd_y
         gavel::via_at {via1 via2} [expr {$x + 1.5}] $vss_y
+    }
+    foreach x $buffer_xs {
+        foreach {ring_at rail_at} [list $buffer_vdd_y $vdd_y $buffer_vss_y $vss_y] {
+            block::drop [expr {$x + 2.6}] $ring_at $rail_at
+        }
     }
 
     # ------------------------------------------------------------------------
@@ -233,12 +262,24 @@ proc block::vco {folder} {
         gavel::pad $x $pad_y
         gavel::port $name m3 [expr {$x - 0.15}] [expr {$pad_y - 0.15}] [expr {$x + 0.15}] [expr {$pad_y + 0.15}]
     }
-    set out [lindex $outs end]
-    gavel::wire m3 $track [expr {$out - 0.165}] $ring_y [expr {$out + 0.8}] $ring_y
-    gavel::port VCO_OUT m3 [expr {$out - 0.15}] [expr {$ring_y - 0.15}] [expr {$out + 0.15}] [expr {$ring_y + 0.15}]
+    gavel::wire m3 $track [expr {$out - 0.165}] $buffer_ring_y [expr {$out + 0.8}] $buffer_ring_y
+    gavel::port VCO_OUT m3 [expr {$out - 0.15}] [expr {$buffer_ring_y - 0.15}] [expr {$out + 0.15}] [expr {$buffer_ring_y + 0.15}]
 
     gavel::save_cell vco $folder
     return vco
+}
+
+# Joins a tap ring's met1 at x, y to a met3 rail at x, rail_y, on met4 when
+# the two lie apart
+proc block::drop {x y rail_y} {
+    if {abs($y - $rail_y) < 0.01} {
+        gavel::via_at {via1 via2} $x $y
+        return
+    }
+    gavel::via_at {via1 via2 via3} $x $y
+    gavel::pad $x $y
+    gavel::via_at via3 $x $rail_y
+    gavel::wire m4 0.33 $x [expr {min($y, $rail_y) - 0.165}] $x [expr {max($y, $rail_y) + 0.165}]
 }
 
 # ------------------------------------------------------------------------------
@@ -251,7 +292,7 @@ proc block::vco {folder} {
 proc block::bias_devices {x y} {
     set stub_top [expr {$y + 6.5}]
 
-    set diode  [gavel::mos n 1 0.5 1 $x $y]
+    set diode  [gavel::mos n 4 0.5 1 $x $y]
     set enable [gavel::mos n 2 0.15 1 [expr {$x + 1.92}] $y]
     set offset [gavel::mos n 2 1 1 [expr {$x + 3.49}] $y]
     set input  [gavel::mos n 5 0.5 2 [expr {$x + 5.91}] $y]
