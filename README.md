@@ -79,15 +79,34 @@ does not prove is in Primitive characterisation, section 6.
 The hand sizing of the readout loop is sizing/loop.tcl, run as
 `tclsh sizing/loop.tcl` with `-name value` options or `-file FILE`.
 
-## 4 Layout of the repository
+## 4 Readout blocks
+
+The readout's cells are drawn by one script each in layout/cells/ (a proc
+`block::NAME`), listed in layout/cells/blocks.tcl, which `make` runs in
+Magic after the primitive sweep. The primitive instances of every block are
+the parts of layout/cells/parts.tcl, whose netlists the netlister writes
+beside those of the sweep. Each block's schematic is written by hand in
+netlist/blocks/ and includes the netlists of its parts. The blocks are
+cells of signoff/readout.toml, and the report Readout blocks in doc/ gives
+their design and characterisation.
+
+| block | contents | bench |
+|-------|----------|-------|
+| vco | five starved stages, degenerated V-to-I bias with offset current, two buffer stages | vco: fmin and fmax at the pump's compliance limits, Kvco, current |
+
+The pending list names the blocks that are not built yet. `make
+sizing-report` reruns the loop sizing at each corner's measured Kvco
+(sizing/corners/) and writes doc/loop_corners.txt.
+
+## 5 Layout of the repository
 
 | folder | contents |
 |--------|----------|
 | layout/gavel | primitive procs, geometry.tcl and devices.tcl |
-| layout/cells | sweep table and build script |
+| layout/cells | sweep table, parts table, block scripts and build scripts |
 | layout/query | centroid, dummy and guard ring query and its driver |
 | sizing | hand sizing script of the loop and detection |
-| netlist | netlister and the schematic netlists it writes (committed, compared on every run) |
+| netlist | netlister and the schematic netlists it writes (committed, compared on every run); blocks/ holds the block schematics |
 | bench | ngspice decks |
 | signoff | configurations, locked limits and the pending list |
 | tests | unit tests, cases, fixtures and planted faults |
