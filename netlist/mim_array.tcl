@@ -11,14 +11,14 @@ proc netlist::mim_array {params} {
     set size [format "w=%.3f l=%.3f" $side $side]
     set lines [header $name $ports]
     for {set index 1} {$index <= $count} {incr index} {
-        for {set unit 1} {$unit <= $units} {incr unit} {
+        for {set unit 1} {$unit <= [lindex $counts $index-1]} {incr unit} {
             lappend lines "XC${index}_$unit T$index B$index $model $size"
         }
     }
 
     # Dummies at both ends of every row, or the whole ring of
     # (rows + 2) x (columns + 2) - rows x columns units
-    lassign [gavel::mim_shape $count $units $side $dummies] rows columns
+    lassign [gavel::mim_shape $counts $side $dummies] rows columns
     if {$dummies} {
         set total [expr {2 * ($rows + $columns) + 4}]
     } else {

@@ -155,6 +155,54 @@ test mim_garbled {
     must_fail {gavel::mim_array_params -side 3} "*unknown option*"
 }
 
+test mim_unit_list_limits {
+    gavel::mim_array_params -units {1 16 16} -count 3
+    gavel::mim_array_params -units {2 1 4 6} -count 4
+    must_fail {gavel::mim_array_params -units {0 4 1} -count 3} "*units 0 is outside*"
+    must_fail {gavel::mim_array_params -units {4 17 1} -count 3} "*units 17 is outside*"
+    must_fail {gavel::mim_array_params -units {3 8 1} -count 3} "*2 odd counts*"
+    must_fail {gavel::mim_array_params -units {4 8} -count 3} "*gives 2 capacitors, not 3*"
+    must_fail {gavel::mim_array_params -units {4 8 1 2} -count 3} "*gives 4 capacitors, not 3*"
+}
+
+test mim_unit_list_garbled {
+    must_fail {gavel::mim_array_params -units {4 eight 1} -count 3} "*units 'eight' is not a whole number*"
+    must_fail {gavel::mim_array_params -units {4 8 1.5} -count 3} "*not a whole number*"
+    must_fail {gavel::mim_array_params -units "4 \{8 1" -count 3} "*is not a list*"
+}
+
+test mim_unit_list_names {
+    check {[dict get [gavel::mim_array_params -unit_ff 16.25 -units {4 8 1} -count 3] name] eq "gavel_mim_array_c16p25_u4_8_1_n3_d1"}
+    check {[dict get [gavel::mim_array_params -unit_ff 16.25 -units 8 -count 3] name] eq "gavel_mim_array_c16p25_u8_n3_d1"}
+    check {[dict get [gavel::mim_array_params -units 8 -count 3] counts] eq {8 8 8}}
+}
+
+# Every capacitor's centroid is the centre, the odd one on the centre unit
+test mim_unit_list_pattern {
+    set side [gavel::mim_side 16.25]
+    foreach units {{4 8 1} {8 4 1} {1 2 6} {2 2 4 1}} {
+        lassign [gavel::mim_shape $units $side 1] rows columns
+        set pattern [gavel::mim_pattern $units $rows $columns]
+        check {$rows % 2 == 1 && $columns % 2 == 1} "$units: $rows x $columns"
+        foreach number $units net [lsort -integer [lsort -unique [concat {*}$pattern]]] {
+            set found 0
+            set sx 0
+            set sy 0
+            for {set row 0} {$row < $rows} {incr row} {
+                for {set column 0} {$column < $columns} {incr column} {
+                    if {[lindex $pattern $row $column] == $net} {
+                        incr found
+                        incr sx [expr {2 * $column - ($columns - 1)}]
+                        incr sy [expr {2 * $row - ($rows - 1)}]
+                    }
+                }
+            }
+            check {$found == $number && $sx == 0 && $sy == 0} "$units: capacitor $net"
+        }
+    }
+    must_fail {gavel::mim_pattern {4 8 1} 2 6} "*does not hold*"
+}
+
 test option_without_value {
     must_fail {gavel::resistor_array_params -width} "*option '-width' has no value*"
 }

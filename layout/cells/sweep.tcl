@@ -30,4 +30,5 @@ set sweep {
     mim_array       {-unit_ff 9.25 -units 2 -count 2 -dummies 0}
     mim_array       {-unit_ff 16.25 -units 8 -count 3 -dummies 1}
     mim_array       {-unit_ff 200 -units 4 -count 4 -dummies 1}
+    mim_array       {-unit_ff 16.25 -units {4 8 1} -count 3 -dummies 1}
 }

@@ -21,15 +21,25 @@ proc gavel::mim_side {unit_ff} {
 }
 
 # Capacitor index (0 to count - 1) of every unit, as a list of rows from the
-# bottom. The first half is filled row by row from the quotas, avoiding the
-# left and lower neighbours, and the second half is its 180 degree image,
-# so every capacitor's centroid is the array centre.
-proc gavel::mim_pattern {count units rows columns} {
+# bottom, for a list of unit counts. The first half is filled row by row from
+# the quotas, avoiding the left and lower neighbours, and the second half is
+# its 180 degree image, so every capacitor's centroid is the array centre. A
+# capacitor of an odd count takes the centre unit of an odd array.
+proc gavel::mim_pattern {units rows columns} {
+    set count [llength $units]
     set total [expr {$rows * $columns}]
-    if {$total != $count * $units} {
-        error "gavel::mim_array: $rows x $columns does not hold $count x $units units"
+    if {$total != [tcl::mathop::+ {*}$units]} {
+        error "gavel::mim_array: $rows x $columns does not hold units $units"
     }
-    set quota [lrepeat $count [expr {$units / 2}]]
+    set quota {}
+    set centre -1
+    foreach number $units {
+        lappend quota [expr {$number / 2}]
+        if {$number % 2} {
+            set centre [llength $quota]
+            incr centre -1
+        }
+    }
     set cell [lrepeat $total -1]
     set last -1
     for {set index 0} {$index < $total / 2} {incr index} {
@@ -60,6 +70,9 @@ proc gavel::mim_pattern {count units rows columns} {
         lset cell $index $best
         lset cell [expr {$total - 1 - $index}] $best
         set last $best
+    }
+    if {$total % 2} {
+        lset cell [expr {$total / 2}] $centre
     }
     set pattern {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -108,11 +121,14 @@ proc gavel::mim_geometry {count side dummies} {
     return $result
 }
 
-# Rows and columns of the squarest outline, trunks and dummies included
-proc gavel::mim_shape {count units side dummies} {
+# Rows and columns of the squarest outline, trunks and dummies included. An
+# odd total needs an odd number of rows and of columns, which every divisor
+# pair of it gives.
+proc gavel::mim_shape {units side dummies} {
+    set count [llength $units]
     set geometry [mim_geometry $count $side $dummies]
     dict with geometry {}
-    set total [expr {$count * $units}]
+    set total [tcl::mathop::+ {*}$units]
     set margin [expr {2 * $clear + (3 * $count + 1) * $trunk_pitch}]
     set best {}
     for {set rows 1} {$rows <= $total} {incr rows} {
@@ -138,21 +154,49 @@ proc gavel::mim_cut {kind x y} {
 # Parameters
 # ------------------------------------------------------------------------------
 
+# Units are one even count for every capacitor, or a list of one count per
+# capacitor, of which at most one may be odd
 proc gavel::mim_array_params {args} {
     array set option [options gavel::mim_array {-unit_ff 16.25 -units 2 -count 2 -dummies 1 -folder build} $args]
     set proc gavel::mim_array
     check_range $proc unit_ff $option(-unit_ff) 9.25 200.0
-    check_integer $proc units $option(-units) 2 8
-    if {$option(-units) % 2} {
-        error "$proc: units $option(-units) is odd, which breaks the common centroid"
-    }
     check_integer $proc count $option(-count) 2 4
     check_integer $proc dummies $option(-dummies) 0 1
+    if {[catch {llength $option(-units)} length]} {
+        error "$proc: units '$option(-units)' is not a list"
+    }
+    if {$length == 1} {
+        set units [string trim $option(-units)]
+        check_integer $proc units $units 2 8
+        if {$units % 2} {
+            error "$proc: units $units is odd, which breaks the common centroid"
+        }
+        set counts [lrepeat $option(-count) $units]
+        set tag u$units
+    } else {
+        if {$length != $option(-count)} {
+            error "$proc: units '$option(-units)' gives $length capacitors, not $option(-count)"
+        }
+        set odd 0
+        foreach number $option(-units) {
+            check_integer $proc units $number 1 16
+            incr odd [expr {$number % 2}]
+        }
+        if {$odd > 1} {
+            error "$proc: units '$option(-units)' has $odd odd counts, which breaks the common centroid"
+        }
+        set counts {}
+        foreach number $option(-units) {
+            lappend counts [expr {$number}]
+        }
+        set units $counts
+        set tag u[join $counts _]
+    }
     set unit_ff [format %.2f $option(-unit_ff)]
-    set name [format "gavel_mim_array_c%s_u%d_n%d_d%d" [tag $unit_ff] \
-        $option(-units) $option(-count) $option(-dummies)]
+    set name [format "gavel_mim_array_c%s_%s_n%d_d%d" [tag $unit_ff] \
+        $tag $option(-count) $option(-dummies)]
     return [list name $name unit_ff $unit_ff side [mim_side $unit_ff] \
-        units $option(-units) count $option(-count) dummies $option(-dummies) \
+        units $units counts $counts count $option(-count) dummies $option(-dummies) \
         folder $option(-folder)]
 }
 
@@ -168,8 +212,8 @@ proc gavel::mim_array {args} {
 
     set geometry [mim_geometry $count $side $dummies]
     dict with geometry {}
-    lassign [mim_shape $count $units $side $dummies] rows columns
-    set pattern [mim_pattern $count $units $rows $columns]
+    lassign [mim_shape $counts $side $dummies] rows columns
+    set pattern [mim_pattern $counts $rows $columns]
 
     # ------------------------------------------------------------------------
     # Units
