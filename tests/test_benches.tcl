@@ -196,3 +196,127 @@ test mim_load_missing_cell {
 test mim_load_garbled_cell {
     must_fail {bench_figures bench/mim_load.sp tests/cases/bench/mim_load_garbled.spice {spread_all_pct}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+# Limit of a row in signoff/readout.toml, its min or max
+proc readout_row {name bound} {
+    global root
+    set handle [open $root/signoff/readout.toml]
+    set text [read $handle]
+    close $handle
+    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\n$bound\\s*=\\s*(-?\[0-9.\]+)" $text -> limit]} {
+        error "row $name has no $bound in signoff/readout.toml"
+    }
+    return $limit
+}
+
+# Reading error of the ratio d / (d + delay) or of -delay / (d_hi - delay),
+# with d = k (Cs + 50 fF - 90 fF) and d_hi = k (160 fF - Cs - 50 fF), after
+# the two-point calibration, in fF
+proc detector_nonlinearity {kind delay} {
+    set k [expr {10.0 * log(2)}]
+    set ratios {}
+    for {set index 0} {$index < 11} {incr index} {
+        set cs [expr {48.75 + 3.25 * $index}]
+        if {$kind eq "span"} {
+            set d [expr {$k * ($cs + 50 - 90)}]
+            lappend ratios [expr {$d / ($d + $delay)}]
+        } else {
+            lappend ratios [expr {-$delay / ($k * (160 - $cs - 50) - $delay)}]
+        }
+    }
+    set first [lindex $ratios 0]
+    set gain [expr {32.5 / ([lindex $ratios end] - $first)}]
+    set worst 0
+    for {set index 0} {$index < 11} {incr index} {
+        set cs [expr {48.75 + 3.25 * $index}]
+        set reading [expr {48.75 + ([lindex $ratios $index] - $first) * $gain}]
+        set worst [expr {max($worst, abs($reading - $cs))}]
+    }
+    return $worst
+}
+
+set detector_figures {dt_sense_48p75_ps dt_sense_65_ps dt_sense_81p25_ps dt_span_65_ps
+    span_ps slope_ps_per_ff nonlinearity_ff selftest_ff settle_tau idd_ua}
+
+# 10 kOhm paths: k = 10 kOhm ln 2 = 6.9315 ps/fF, the sense node 8.75 fF
+# above the 90 fF replica at 48.75 fF, the span 70 fF. The node charges
+# for 12.485 ns between the switch points of the 10 ps edges, so the 10 kOhm
+# rise over 181.25 fF settles for 6.888 time constants. The current is
+# 40 MHz x 1.8 V x (65 + 50 + 90 + 160) fF over the sweep, 26.28 uA.
+test detector_linear_figures {
+    set figures [bench_figures bench/detector.sp tests/cases/bench/detector_linear.spice $detector_figures]
+    set k [expr {10.0 * log(2)}]
+    check {abs([dict get $figures dt_sense_48p75_ps] - $k * 8.75) < 0.1} $figures
+    check {abs([dict get $figures dt_sense_81p25_ps] - $k * 41.25) < 0.1} $figures
+    check {abs([dict get $figures span_ps] - $k * 70) < 0.2} $figures
+    check {abs([dict get $figures slope_ps_per_ff] - $k) < 0.005} $figures
+    check {[dict get $figures nonlinearity_ff] < 0.02} $figures
+    check {abs([dict get $figures selftest_ff] - 20) < 0.05} $figures
+    check {abs([dict get $figures settle_tau] - 12.485 / 1.8125) < 0.005} $figures
+    check {abs([dict get $figures idd_ua] - 26.28) < 0.05} $figures
+}
+
+# The slower side of the sense node sets the settling, the rise above and
+# the fall here, both 10 kOhm over 181.25 fF
+test detector_settle_either_edge {
+    set figures [bench_figures bench/detector.sp tests/cases/bench/detector_slow_fall.spice $detector_figures]
+    check {abs([dict get $figures settle_tau] - 12.485 / 1.8125) < 0.005} $figures
+    check {abs([dict get $figures slope_ps_per_ff] - 8.0 * log(2)) < 0.005} $figures
+}
+
+# REP_HI delayed from FB by 200 ps bends the reading one way, worst at
+# 61.75 fF, and REP_LO delayed from FB by 100 ps the other way, worst at
+# 68.25 fF
+test detector_nonlinearity_either_sign {
+    foreach {fixture kind delay} {detector_span_follows span 200 detector_lo_follows lo 100} {
+        set figures [bench_figures bench/detector.sp tests/cases/bench/$fixture.spice $detector_figures]
+        set expected [detector_nonlinearity $kind $delay]
+        check {abs([dict get $figures nonlinearity_ff] - $expected) < 0.02} "$fixture $expected $figures"
+    }
+}
+
+test detector_nonlinearity_limit {
+    set limit [readout_row detector_nonlinearity max]
+    set past [bench_figures bench/detector.sp tests/cases/bench/detector_nonlinear_past.spice nonlinearity_ff]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_nonlinear_inside.spice nonlinearity_ff]
+    check {abs([dict get $past nonlinearity_ff] - [detector_nonlinearity span 5731]) < 0.01} $past
+    check {abs([dict get $inside nonlinearity_ff] - [detector_nonlinearity span 6138]) < 0.01} $inside
+    check {[dict get $past nonlinearity_ff] > $limit && [dict get $past nonlinearity_ff] < $limit + 0.03} "$limit $past"
+    check {[dict get $inside nonlinearity_ff] <= $limit} "$limit $inside"
+}
+
+test detector_settle_limit {
+    set limit [readout_row detector_settling min]
+    set past [bench_figures bench/detector.sp tests/cases/bench/detector_settle_past.spice settle_tau]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_settle_inside.spice settle_tau]
+    check {[dict get $past settle_tau] < $limit && [dict get $past settle_tau] > $limit - 0.02} "$limit $past"
+    check {[dict get $inside settle_tau] >= $limit} "$limit $inside"
+}
+
+test detector_span_limit {
+    set limit [readout_row detector_span min]
+    set past [bench_figures bench/detector.sp tests/cases/bench/detector_span_past.spice span_ps]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_span_inside.spice span_ps]
+    check {[dict get $past span_ps] < $limit && [dict get $past span_ps] > $limit - 0.5} "$limit $past"
+    check {[dict get $inside span_ps] >= $limit} "$limit $inside"
+}
+
+test detector_current_limit {
+    set limit [readout_row detector_current max]
+    set past [bench_figures bench/detector.sp tests/cases/bench/detector_current_past.spice idd_ua]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_current_inside.spice idd_ua]
+    check {[dict get $past idd_ua] > $limit && [dict get $past idd_ua] < $limit + 0.1} "$limit $past"
+    check {[dict get $inside idd_ua] <= $limit} "$limit $inside"
+}
+
+test detector_missing_cell {
+    must_fail {bench_figures bench/detector.sp tests/cases/bench/ratio_r3_worse.spice {span_ps}} "*"
+}
+
+test detector_output_without_edges {
+    must_fail {bench_figures bench/detector.sp tests/cases/bench/detector_no_edge.spice {span_ps}} "*"
+}

@@ -6,9 +6,9 @@
 set parts {
     pump_dn_mirror  {current_mirror {-type n -w 4 -l 8 -ratio 1 -cascode 1 -cl 1}}
     pump_up_mirror  {current_mirror {-type p -w 8 -l 8 -ratio 1 -cascode 1 -cl 1}}
-    det_driver      {starved_inverter {-wn 2 -wp 4 -l 0.15 -swn 4 -swp 8 -sl 0.15}}
-    det_threshold   {starved_inverter {-wn 0.42 -wp 1 -l 0.5 -swn 0.42 -swp 1 -sl 0.5}}
+    det_driver      {starved_inverter {-wn 2 -wp 8 -l 0.15 -swn 4 -swp 8 -sl 0.15}}
+    det_threshold   {starved_inverter {-wn 0.42 -wp 1 -l 0.15 -swn 0.84 -swp 2 -sl 0.15}}
     det_buffer      {starved_inverter {-wn 0.84 -wp 1.68 -l 0.15 -swn 0.84 -swp 1.68 -sl 0.15}}
-    det_rdet        {resistor_array {-width 0.69 -length 7.4 -segments 2 -count 3 -dummies 1}}
+    det_rdet        {resistor_array {-width 0.69 -length 6.1 -segments 2 -count 3 -dummies 1}}
     det_mim         {mim_array {-unit_ff 16.25 -units {4 8 1} -count 3 -dummies 1}}
 }
