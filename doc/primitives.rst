@@ -176,6 +176,15 @@ gavel_mim_array_c200_u4_n4_d1 8,485 um2 in the lvs figures of ``signoff run
 signoff/primitives.toml``, against 1,900 um2 and 7,324 um2 in Magic's
 bounding box of the drawing without them.
 
+The units may also be given as one count for each capacitor, such as
+``-units {4 8 1}``, with at most one odd count. The odd capacitor takes the
+centre unit of an array of odd rows and columns, and the others fill the
+two halves as before, so every centroid stays at the centre. The sweep point
+gavel_mim_array_c16p25_u4_8_1_n3_d1 is the detector's Cr_lo, Cr_hi and
+self-test capacitor, one row of 13 units in a dummy ring, and passes drc,
+lvs and the layout query. The equal-unit sweep points are drawn exactly as
+before.
+
 5.1 Ratio
 ---------
 
@@ -310,7 +319,7 @@ resistor's body with both heads. The outline may touch the ring's inner
 edge. The n-well limit is measured as a square grow of the ring's outer
 edge.
 
-``make check-layout`` passed on all 26 cells of the sweep, and ``tclsh
+``make check-layout`` passed on all 27 cells of the sweep, and ``tclsh
 tests/run.tcl`` passed the query's tests, which run the cases of
 tests/cases/query through Magic.
 

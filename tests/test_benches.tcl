@@ -279,12 +279,32 @@ test detector_nonlinearity_either_sign {
     }
 }
 
+# REP_HI no earlier than FB + delay moves only the 81.25 fF span, by the
+# delay less 28.75 fF x k, which shrinks the calibrated gain and leaves the
+# largest error at 78 fF
+proc detector_bend {delay} {
+    set k [expr {10.0 * log(2)}]
+    set ratios {}
+    for {set index 0} {$index < 11} {incr index} {
+        set d [expr {$k * (8.75 + 3.25 * $index)}]
+        lappend ratios [expr {$d / max($k * 70, $d + $delay)}]
+    }
+    set first [lindex $ratios 0]
+    set gain [expr {32.5 / ([lindex $ratios end] - $first)}]
+    set worst 0
+    for {set index 0} {$index < 11} {incr index} {
+        set reading [expr {48.75 + ([lindex $ratios $index] - $first) * $gain}]
+        set worst [expr {max($worst, abs($reading - 48.75 - 3.25 * $index))}]
+    }
+    return $worst
+}
+
 test detector_nonlinearity_limit {
     set limit [readout_row detector_nonlinearity max]
-    set past [bench_figures bench/detector.sp tests/cases/bench/detector_nonlinear_past.spice nonlinearity_ff]
-    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_nonlinear_inside.spice nonlinearity_ff]
-    check {abs([dict get $past nonlinearity_ff] - [detector_nonlinearity span 5731]) < 0.01} $past
-    check {abs([dict get $inside nonlinearity_ff] - [detector_nonlinearity span 6138]) < 0.01} $inside
+    set past [bench_figures bench/detector.sp tests/cases/bench/detector_bend_past.spice nonlinearity_ff]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_bend_inside.spice nonlinearity_ff]
+    check {abs([dict get $past nonlinearity_ff] - [detector_bend 200]) < 0.02} $past
+    check {abs([dict get $inside nonlinearity_ff] - [detector_bend 199.7]) < 0.02} $inside
     check {[dict get $past nonlinearity_ff] > $limit && [dict get $past nonlinearity_ff] < $limit + 0.03} "$limit $past"
     check {[dict get $inside nonlinearity_ff] <= $limit} "$limit $inside"
 }

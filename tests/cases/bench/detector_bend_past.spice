@@ -1,5 +1,5 @@
 * ==============================================================================
-* detector_nonlinear_past.spice    fixture detector, REP_HI is FB delayed by 5731 ps
+* detector_bend_past.spice    fixture detector, REP_HI no earlier than FB + 200 ps
 * ==============================================================================
 * The sense path charges through 10 kOhm and discharges through 8 kOhm, the
 * replicas carry 90 fF and 160 fF, the self-test capacitor is 20 fF, and
@@ -25,7 +25,7 @@ Ctest   plate VSS    20f
 Bfb     FB     VSS V = 0.9 * (1 + tanh(10 * (V(SENSE, VSS) - 0.9)))
 Blo     REP_LO VSS V = 0.9 * (1 + tanh(10 * (V(lo, VSS) - 0.9)))
 Bcopy   copy   VSS V = V(FB, VSS)
-Tdelay  copy   VSS late VSS z0=50 td=5731p
+Tdelay  copy   VSS late VSS z0=50 td=200p
 Rlate   late   VSS 50
-Bhi     REP_HI VSS V = V(late, VSS)
+Bhi     REP_HI VSS V = min(0.9 * (1 + tanh(10 * (V(hi, VSS) - 0.9))), V(late, VSS))
 .ends
