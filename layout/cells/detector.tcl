@@ -49,6 +49,15 @@ proc block::stack {x y from to} {
     }
 }
 
+# Port at x, y down on met4 to channel track index of the caller
+proc block::drop {x y index} {
+    upvar 1 track track span span
+    stack $x $y 2 4
+    gavel::wire m4 0.40 $x [expr {$y + 0.20}] $x [expr {$track($index) - 0.20}]
+    stack $x $track($index) 3 4
+    lappend span($index) $x
+}
+
 # Starving gates of a placed starved inverter tied on, VN to the n-tap ring
 # and VP to the p-tap ring, on met2 over the rings
 proc block::tie_starving {info x y} {
@@ -139,7 +148,7 @@ proc block::detector {folder} {
 
     # Each threshold stage sits higher than its buffer by the offset of the
     # two inverters' ports, so its output meets the buffer input on one
-    # straight met2 link
+    # straight link
     lassign [dict get $threshold_info bbox] tx1 ty1 tx2 ty2
     lassign [dict get $buffer_info bbox] bx1 by1 bx2 by2
     set lift [expr {[lindex [dict get $buffer_info IN] 1] - [lindex [dict get $threshold_info OUT] 1]}]
@@ -193,14 +202,6 @@ proc block::detector {folder} {
     for {set index 0} {$index < 7} {incr index} {
         set track($index) [expr {$track_y0 + $index * $track_pitch}]
         set span($index) {}
-    }
-
-    proc drop {x y index} {
-        upvar track track span span
-        block::stack $x $y 2 4
-        gavel::wire m4 0.40 $x [expr {$y + 0.20}] $x [expr {$track($index) - 0.20}]
-        block::stack $x $track($index) 3 4
-        lappend span($index) $x
     }
 
     foreach x $drivers path {1 2 3} {
