@@ -111,8 +111,9 @@ with alterparam, each point a run of three periods, and averages the second
 and third rising edges of FB, REP_LO and REP_HI at half the supply. It then
 runs the 65 fF point with SELFTEST high, and 81.25 fF with 100 fF of pin for
 the settling. A maximum step of 20 ps gave the intervals of a 5 ps step
-within 0.05 ps, and 50 ps moved the span by 0.4 ps. One corner takes a few
-minutes of one thread. The figures are given in the table below.
+within 0.05 ps, and 50 ps moved the span by 0.4 ps. ``signoff run
+signoff/readout.toml -j 2`` spent 352 s of wall time in its spec check, which
+is the three corners of this bench. The figures are given in the table below.
 
 =======================  ===================================================
 figure                   definition

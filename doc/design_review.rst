@@ -19,9 +19,10 @@ no requirement was eased to reach it.
 
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
-None of the readout cells, the controller, the readout benches or the Pierce
-amplifier exists yet, so the last column names the planned test or run and
-marks it not yet run where its part is missing.
+Of the readout cells only the detector and its bench exist. The other cells,
+the controller, the other readout benches and the Pierce amplifier do not
+exist yet, so the last column names the planned test or run and marks it not
+yet run where its part is missing.
 
 The findings, their fixes and the test or run that covers each are given in
 the table below.
@@ -60,8 +61,10 @@ the table below.
        2, 3 and 11).
      - The settling bound in sizing/loop.tcl, with 81.25 fF, 100 fF of pin
        and 22 fF of node wiring, held by its tests in make check (7.69 time
-       constants with 8 kOhm). The pin model in the readout benches is not
-       yet run.
+       constants with 8 kOhm). The detector bench carries the 50 fF pin and
+       holds the settling with 100 fF in the row detector_settling, 6.79
+       time constants at ss_hot (Readout blocks, section 1). The pin model
+       in the other readout benches is not yet run.
    * - DR3 CI budget short by 2.6 to 4.9 times
      - The ring bench costs 2.7 to 5 CPU-seconds per simulated microsecond at
        20 transistors. Scaled to the readout, about 11 times larger, a 12 us
