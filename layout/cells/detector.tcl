@@ -137,12 +137,7 @@ proc block::detector {folder} {
     lassign [dict get $rdet_info bbox] rx1 ry1 rx2 ry2
     set rdet_x [expr {$x - $rx1}]
     set rdet_y [expr {$row_y + $dy1 - $ry1}]
-    gavel::place $rdet rdet $rdet_x $rdet_y
-
-    # Magic leaves the RPM implant (86/20) out of a res_high_po that sits in
-    # a subcell of the GDS it writes, and the resistors then extract as
-    # generic poly. The Rdet array is therefore flattened into this cell.
-    magic::flatten -nolabels -doinplace rdet
+    gavel::place_flat $rdet rdet $rdet_x $rdet_y
     set escape_x [expr {$rdet_x + $rx2 + 0.60}]
     set x [expr {$escape_x + 5 * 0.80 + 1.20}]
 

@@ -160,15 +160,13 @@ proc gavel::port_at {cell name x y} {
     return [list [snap [expr {$x + ($x1 + $x2) / 2.0}]] [snap [expr {$y + ($y1 + $y2) / 2.0}]]]
 }
 
-# Places an instance and flattens it into the edit cell, dropping its labels.
-# Magic extracts a res_high_po that sits in a subcell of the extracted cell as
-# res_generic_po, so resistor arrays are flattened into the blocks.
+# Places an instance and flattens it into the edit cell without its labels.
+# Magic writes a res_high_po that sits in a subcell of a GDS without its RPM
+# implant (86/20), and it then extracts as generic poly, so resistor arrays
+# are flattened into the blocks.
 proc gavel::place_flat {cell instance x y} {
     place $cell $instance $x $y
-    lassign [cell_box $cell] x1 y1 x2 y2
-    magic::flatten -doinplace $instance
-    area [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
-    magic::erase labels
+    magic::flatten -nolabels -doinplace $instance
 }
 
 # Bounding box of a drawn cell in um
