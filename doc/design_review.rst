@@ -19,10 +19,10 @@ no requirement was eased to reach it.
 
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
-Of the readout cells only the detector and its bench exist. The other cells,
-the controller, the other readout benches and the Pierce amplifier do not
-exist yet, so the last column names the planned test or run and marks it not
-yet run where its part is missing.
+Of the readout cells the VCO and the detector exist with their benches. The
+other cells, the controller, the other readout benches and the Pierce
+amplifier do not exist yet, so the last column names the planned test or run
+and marks it not yet run where its part is missing.
 
 The findings, their fixes and the test or run that covers each are given in
 the table below.
@@ -63,7 +63,7 @@ the table below.
        and 22 fF of node wiring, held by its tests in make check (7.69 time
        constants with 8 kOhm). The detector bench carries the 50 fF pin and
        holds the settling with 100 fF in the row detector_settling, 6.79
-       time constants at ss_hot (Readout blocks, section 1). The pin model
+       time constants at ss_hot (Readout blocks, section 2). The pin model
        in the other readout benches is not yet run.
    * - DR3 CI budget short by 2.6 to 4.9 times
      - The ring bench costs 2.7 to 5 CPU-seconds per simulated microsecond at
@@ -123,8 +123,12 @@ the table below.
        The reading is taken between FB and the replicas, after the loop, to
        keep the static phase offset out of it (the architecture, sections 3,
        7 and 11).
-     - charge_pump and vco benches, and the project's VCO range rows. Not yet
-       run.
+     - The vco bench in signoff run signoff/readout.toml holds fmin below
+       32 MHz at VCTRL 0.5 V and fmax above 48 MHz at VCTRL 1.1 V with VDD
+       at 1.71 V at every corner (rows vco_range_low and vco_range_high,
+       24.4 to 25.5 MHz and 71.6 to 85.2 MHz, Readout blocks, section 1).
+       The charge_pump bench, whose rows must hold its compliance limits at
+       0.5 V and 1.1 V, is not yet run.
    * - DR7 Counter cannot resolve the reading
      - The intervals are a few hundred picoseconds at most. A COUNT_CLK that
        is a whole multiple of REF places its edge at the same offset in each
@@ -176,8 +180,11 @@ the table below.
        case at the starting point (39.7 degrees at 60 MHz/V, 33.3 degrees
        and REF / fc of 7.9 at 90 MHz/V) and hold each bound just passed and
        just missed. The moved sizing of the report Loop sizing passes all
-       four bounds at both gains. The loop bench comparison and the rerun
-       with the measured Kvco of each corner are not yet run.
+       four bounds at both gains. The rerun with the Kvco that the vco bench
+       measures at each corner (69 to 95 MHz/V) passes all four bounds
+       (make sizing-report, Loop sizing, section 6), and the vco_gain row
+       holds Kvco inside the range the bounds allow. The loop bench
+       comparison is not yet run.
 
 
 2 Second reading of the plan

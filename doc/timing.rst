@@ -53,10 +53,38 @@ spec       39 s      5 benches at three corners, 3 rows with 30 samples
 faults     18 s      guard ring opened, MIM spacing cut
 =========  ========  ======================================================
 
-3 Budget
+3 Bench costs
+=============
+
+One extracted run of each readout bench was timed with ``/usr/bin/time`` on
+``signoff sim signoff/readout.toml BENCH --corner tt``, one ngspice thread,
+on this project's machine. The user time includes the extraction and the
+deck's writing, which take a few seconds. The figures are given in the
+table below.
+
+==========  ==========  ===============  =========  ==============  ===============
+bench       extraction  simulated        CPU time   CPU-s per us    runs in CI
+==========  ==========  ===============  =========  ==============  ===============
+vco         c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
+detector    rc          12 x 75 ns       154 s      171             3
+==========  ==========  ===============  =========  ==============  ===============
+
+The VCO's extraction with wire resistance (2,447 resistors) ran its first
+VCTRL point of 1.3 us in about four minutes, some fifteen times the
+capacitance-only run, which is why the VCO is extracted with capacitance
+only. The detector resolves a few picoseconds and keeps its wire
+resistance. Its cost per microsecond is high because its step is 20 ps, but
+its run is short.
+
+4 Budget
 ========
 
-The primitives take about 2 minutes of the 60 on two cores. The readout's
-transfer run dominates the budget to come, and the budget table of the
-architecture, section 8, is to be rewritten from the first timed extracted
-transfer run, which does not exist yet.
+The .ci/run of a fresh clone at the commit that added the VCO and the
+detector took 509 s of wall time on eight cores and 22 CPU-minutes of user
+time. Of its parts, ``signoff run signoff/primitives.toml`` took 48 s and
+``signoff run signoff/readout.toml`` 368 s, of which the readout's spec
+check took 308 s and its starving-device fault 59 s. The 22 CPU-minutes sit
+well inside the 120 CPU-minutes of a two-core CI run. The transfer run will
+dominate the budget to come, and the budget table of the architecture,
+section 8, is to be rewritten from the first timed extracted transfer run,
+which does not exist yet.

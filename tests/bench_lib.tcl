@@ -51,3 +51,15 @@ proc bench_figures {deck fixture names {corner tt}} {
     }
     return $figures
 }
+
+# Limit of a row in signoff/CONFIG.toml, its min or max
+proc row_limit {config name bound} {
+    global root
+    set handle [open $root/signoff/$config.toml]
+    set text [read $handle]
+    close $handle
+    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\n$bound\\s*=\\s*(-?\[0-9.\]+)" $text -> limit]} {
+        error "row $name has no $bound in signoff/$config.toml"
+    }
+    return $limit
+}

@@ -167,18 +167,6 @@ test mim_missing_cell {
 # MIM node load
 # ------------------------------------------------------------------------------
 
-# Limit of a row in signoff/primitives.toml
-proc row_max {name} {
-    global root
-    set handle [open $root/signoff/primitives.toml]
-    set text [read $handle]
-    close $handle
-    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\nmax\\s*=\\s*(\[0-9.\]+)" $text -> limit]} {
-        error "row $name has no max in signoff/primitives.toml"
-    }
-    return $limit
-}
-
 # Plates of 100 fF, one top plate with 10 fF to VSS and 4 fF to the middle
 # one, at either end. Alone the loads are 114, 104 and 100 fF, so the spread
 # is 14 / 106 = 13.2075 %. Together the coupling carries no charge, the
@@ -211,7 +199,7 @@ test mim_load_worst_either_end {
 # and 100.5 fF gives 0.4992 %, just inside
 test mim_load_limits {
     foreach row {mim_load_spread_alone mim_load_spread_all} figure {spread_alone_pct spread_all_pct} {
-        set limit [row_max $row]
+        set limit [row_limit primitives $row max]
         set past [bench_figures bench/mim_load.sp tests/cases/bench/mim_load_past_limit.spice $figure]
         set inside [bench_figures bench/mim_load.sp tests/cases/bench/mim_load_inside_limit.spice $figure]
         check {abs([dict get $past $figure] - 0.504151) < 1e-4} $past
@@ -232,18 +220,6 @@ test mim_load_garbled_cell {
 # ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------
-
-# Limit of a row in signoff/readout.toml, its min or max
-proc readout_row {name bound} {
-    global root
-    set handle [open $root/signoff/readout.toml]
-    set text [read $handle]
-    close $handle
-    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\n$bound\\s*=\\s*(-?\[0-9.\]+)" $text -> limit]} {
-        error "row $name has no $bound in signoff/readout.toml"
-    }
-    return $limit
-}
 
 # Reading error of the ratio d / (d + delay) or of -delay / (d_hi - delay),
 # with d = k (Cs + 50 fF - 90 fF) and d_hi = k (160 fF - Cs - 50 fF), after
@@ -332,7 +308,7 @@ proc detector_bend {delay} {
 }
 
 test detector_nonlinearity_limit {
-    set limit [readout_row detector_nonlinearity max]
+    set limit [row_limit readout detector_nonlinearity max]
     set past [bench_figures bench/detector.sp tests/cases/bench/detector_bend_past.spice nonlinearity_ff]
     set inside [bench_figures bench/detector.sp tests/cases/bench/detector_bend_inside.spice nonlinearity_ff]
     check {abs([dict get $past nonlinearity_ff] - [detector_bend 200]) < 0.02} $past
@@ -341,28 +317,33 @@ test detector_nonlinearity_limit {
     check {[dict get $inside nonlinearity_ff] <= $limit} "$limit $inside"
 }
 
+# Fixtures one step either side of a row's limit: the past one must cross
+# it by less than the margin, the inside one must meet it
+proc detector_limit_pair {row bound figure fixture margin} {
+    set limit [row_limit readout $row $bound]
+    set past [bench_figures bench/detector.sp tests/cases/bench/${fixture}_past.spice $figure]
+    set inside [bench_figures bench/detector.sp tests/cases/bench/${fixture}_inside.spice $figure]
+    set past [dict get $past $figure]
+    set inside [dict get $inside $figure]
+    if {$bound eq "min"} {
+        check {$past < $limit && $past > $limit - $margin} "$row $limit $past"
+        check {$inside >= $limit} "$row $limit $inside"
+    } else {
+        check {$past > $limit && $past < $limit + $margin} "$row $limit $past"
+        check {$inside <= $limit} "$row $limit $inside"
+    }
+}
+
 test detector_settle_limit {
-    set limit [readout_row detector_settling min]
-    set past [bench_figures bench/detector.sp tests/cases/bench/detector_settle_past.spice settle_tau]
-    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_settle_inside.spice settle_tau]
-    check {[dict get $past settle_tau] < $limit && [dict get $past settle_tau] > $limit - 0.02} "$limit $past"
-    check {[dict get $inside settle_tau] >= $limit} "$limit $inside"
+    detector_limit_pair detector_settling min settle_tau detector_settle 0.02
 }
 
 test detector_span_limit {
-    set limit [readout_row detector_span min]
-    set past [bench_figures bench/detector.sp tests/cases/bench/detector_span_past.spice span_ps]
-    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_span_inside.spice span_ps]
-    check {[dict get $past span_ps] < $limit && [dict get $past span_ps] > $limit - 0.5} "$limit $past"
-    check {[dict get $inside span_ps] >= $limit} "$limit $inside"
+    detector_limit_pair detector_span min span_ps detector_span 0.5
 }
 
 test detector_current_limit {
-    set limit [readout_row detector_current max]
-    set past [bench_figures bench/detector.sp tests/cases/bench/detector_current_past.spice idd_ua]
-    set inside [bench_figures bench/detector.sp tests/cases/bench/detector_current_inside.spice idd_ua]
-    check {[dict get $past idd_ua] > $limit && [dict get $past idd_ua] < $limit + 0.1} "$limit $past"
-    check {[dict get $inside idd_ua] <= $limit} "$limit $inside"
+    detector_limit_pair detector_current max idd_ua detector_current 0.1
 }
 
 test detector_missing_cell {
