@@ -69,10 +69,10 @@ vco         c           5 x 0.9 us       58 s       13              6 (3 corners
 detector    rc          12 x 75 ns       154 s      171             3
 ==========  ==========  ===============  =========  ==============  ===============
 
-The VCO's extraction with wire resistance (2,447 resistors) ran its first
-VCTRL point of 1.3 us in about four minutes, some fifteen times the
-capacitance-only run, which is why the VCO is extracted with capacitance
-only. The detector resolves a few picoseconds and keeps its wire
+The VCO's extraction with wire resistance (2,447 resistors) took about
+21 CPU-minutes for one run of an earlier version of the bench, five points
+of 1.3 us, some twenty times the capacitance-only run, which is why the VCO
+is extracted with capacitance only (Readout blocks, section 1.3). The detector resolves a few picoseconds and keeps its wire
 resistance. Its cost per microsecond is high because its step is 20 ps, but
 its run is short.
 
