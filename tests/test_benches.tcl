@@ -196,3 +196,83 @@ test mim_load_missing_cell {
 test mim_load_garbled_cell {
     must_fail {bench_figures bench/mim_load.sp tests/cases/bench/mim_load_garbled.spice {spread_all_pct}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# Charge pump
+# ------------------------------------------------------------------------------
+
+# Limits of a row in signoff/readout.toml, as a dict with min and max
+proc readout_row {name} {
+    global root
+    set handle [open $root/signoff/readout.toml]
+    set text [read $handle]
+    close $handle
+    foreach block [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] {
+        if {![regexp "\\n?name\\s*=\\s*\"$name\"" $block]} continue
+        set limits {}
+        foreach key {min max} {
+            if {[regexp -line "^$key\\s*=\\s*(-?\[0-9.\]+)" $block -> value]} {
+                dict set limits $key $value
+            }
+        }
+        return $limits
+    }
+    error "row $name not found in signoff/readout.toml"
+}
+
+set pump_figures {icp_ua iup_ua idn_ua compliance_low_v compliance_high_v updn_pct spo_ps
+    dummy_mv idd_on_ua idd_off_na}
+
+# Each current is 1 % off its 0.85 V value half way between two grid points.
+# In the first fixture UP sets the high limit at 1.20 V and DN the low one at
+# 0.36 V, with DN 10 % the larger, in the second DN sets 1.30 V and UP 0.42 V,
+# with UP the larger. 10 % of Icp over 0.7 ns is 70 ps.
+test pump_limits_either_current {
+    foreach {fixture low high sign} {pump_up_high 0.36 1.20 -1 pump_dn_high 0.42 1.30 1} {
+        set figures [bench_figures bench/charge_pump.sp tests/cases/bench/$fixture.spice $pump_figures]
+        check {abs([dict get $figures compliance_low_v] - $low) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures compliance_high_v] - $high) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures icp_ua] - 6.0) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures updn_pct] - $sign * 10.0) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures spo_ps] - $sign * 70.0) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures dummy_mv] - 4.4) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures idd_on_ua] - 25.0) < 1e-6} "$fixture $figures"
+        check {abs([dict get $figures idd_off_na] - 1.0) < 1e-6} "$fixture $figures"
+    }
+}
+
+# Compliance from 0.51 V to 1.09 V, Icp 7.02 uA, UP 4.3 % above DN (30.1 ps)
+# and 40.1 uA of supply, then Icp 4.48 uA with DN 4.3 % above UP
+test pump_rows_just_past {
+    set upper [bench_figures bench/charge_pump.sp tests/cases/bench/pump_past_upper.spice $pump_figures]
+    set lower [bench_figures bench/charge_pump.sp tests/cases/bench/pump_past_lower.spice $pump_figures]
+    foreach {row figures name value bound} [list \
+            pump_compliance_low  $upper compliance_low_v  0.51  max \
+            pump_compliance_high $upper compliance_high_v 1.09  min \
+            pump_current         $upper icp_ua            7.02  max \
+            pump_current         $lower icp_ua            4.48  min \
+            pump_phase_offset    $upper spo_ps            30.1  max \
+            pump_phase_offset    $lower spo_ps            -30.1 min \
+            pump_supply_current  $upper idd_on_ua         40.1  max] {
+        set limit [dict get [readout_row $row] $bound]
+        set figure [dict get $figures $name]
+        check {abs($figure - $value) < 1e-4} "$row $figures"
+        if {$bound eq "max"} {
+            check {$figure > $limit && $figure < $limit + 0.2} "$row $limit"
+        } else {
+            check {$figure < $limit && $figure > $limit - 0.2} "$row $limit"
+        }
+    }
+}
+
+test pump_missing_cell {
+    must_fail {bench_figures bench/charge_pump.sp tests/cases/bench/ratio_r3_worse.spice {icp_ua}} "*"
+}
+
+test pump_garbled_cell {
+    must_fail {bench_figures bench/charge_pump.sp tests/cases/bench/pump_garbled.spice {icp_ua}} "*"
+}
+
+test pump_missing_dummy_node {
+    must_fail {bench_figures bench/charge_pump.sp tests/cases/bench/pump_no_dummy.spice {dummy_mv}} "*"
+}

@@ -1,0 +1,9 @@
+* ==============================================================================
+* pump_garbled.spice    charge pump with an unbalanced expression
+* ==============================================================================
+.subckt charge_pump VDD VSS UP DN EN_CP VCTRL
+bidd   VDD VSS i = 25u
+bup    VSS VCTRL i = (v(UP) > 0.9 * 6u
+bdn    VCTRL VSS i = (v(DN) > 0.9) * 6u
+bdummy dummy VSS v = v(VCTRL)
+.ends

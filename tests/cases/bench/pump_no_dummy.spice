@@ -1,0 +1,8 @@
+* ==============================================================================
+* pump_no_dummy.spice    charge pump without its dummy node
+* ==============================================================================
+.subckt charge_pump VDD VSS UP DN EN_CP VCTRL
+bidd   VDD VSS i = 25u
+bup    VSS VCTRL i = (v(UP) > 0.9) * 6u
+bdn    VCTRL VSS i = (v(DN) > 0.9) * 6u
+.ends
