@@ -4,6 +4,7 @@
 
 namespace eval block::pump {
     variable pins {}
+    variable drawing 1
     variable track_pitch 0.70
     variable vertical 0.20
     variable spacing 0.45
@@ -46,23 +47,214 @@ proc block::pump::port_at {labels name x y {orientation 0}} {
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     switch -- $orientation {
-        0   { return [list [expr {$x + $cx}] [expr {$y + $cy}]] }
-        270 { return [list [expr {$x - $cy}] [expr {$y + $cx}]] }
+        0       { return [list [expr {$x + $cx}] [expr {$y + $cy}]] }
+        90      { return [list [expr {$x + $cy}] [expr {$y - $cx}]] }
         default { error "charge_pump: orientation $orientation not handled" }
     }
 }
 
 # ------------------------------------------------------------------------------
-# Channel pins
+# Drawing that a planning pass can skip
 # ------------------------------------------------------------------------------
 
-# A pin is met2 at x, y that a vertical takes to the net's channel track
-proc block::pump::pin {net x y} {
+# A pin is met2 at x, y that a vertical takes to the net's channel track,
+# from the lower row (side lower) or the upper one
+proc block::pump::pin {net x y side} {
     variable pins
-    lappend pins [list $net [gavel::snap $x] [gavel::snap $y]]
+    lappend pins [list $net [gavel::snap $x] [gavel::snap $y] $side]
 }
 
-# Checks that verticals of different nets keep their spacing where they overlap
+proc block::pump::paint {layer x1 y1 x2 y2} {
+    variable drawing
+    if {$drawing} {
+        gavel::paint $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc block::pump::via1 {x y} {
+    variable drawing
+    if {$drawing} {
+        gavel::via_at via1 $x $y
+    }
+}
+
+proc block::pump::via2 {x y} {
+    gavel::paint m2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    gavel::paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc block::pump::place {cell instance x y {orientation 0}} {
+    variable drawing
+    if {$drawing} {
+        gavel::place $cell $instance $x $y $orientation
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Own devices
+# ------------------------------------------------------------------------------
+
+# A row of devices inside one guard ring. Each device is
+# {w l fingers gate source drain}. With route up the ring's outer top edge
+# lies at edge and every pin leaves upwards, with route down its outer bottom
+# edge does and pins leave downwards. Sources on the ring's own supply are
+# strapped to the ring on met1. Returns the outer box, the n-well included.
+proc block::pump::island {type route devices x0 edge} {
+    variable drawing
+    set clear 0.50
+    set ring 0.41
+    set slot 1.30
+    set supply [expr {$type eq "n" ? "VSS" : "VDD"}]
+    set grow [expr {$type eq "p" ? 0.18 : 0.0}]
+    set flip [expr {$route eq "down"}]
+    set side [expr {$flip ? "upper" : "lower"}]
+
+    set wmax 0
+    foreach device $devices {
+        set wmax [expr {max($wmax, [lindex $device 0])}]
+    }
+    if {$flip} {
+        set low -0.49
+        set high [expr {$wmax + 0.13}]
+        set y0 [expr {$edge + $grow + $ring + $clear - $low}]
+    } else {
+        set low -0.13
+        set high [expr {$wmax + 0.49}]
+        set y0 [expr {$edge - $grow - $ring - $clear - $high}]
+    }
+    set inner_y1 [expr {$y0 + $low - $clear}]
+    set inner_y2 [expr {$y0 + $high + $clear}]
+    set inner_x1 [expr {$x0 + $grow + $ring}]
+
+    # devices, gate bars out to a via left of each device
+    set straps {}
+    set x [expr {$inner_x1 + $clear + 0.66}]
+    foreach device $devices {
+        lassign $device w l fingers gate source drain
+        set gy [expr {$flip ? $y0 - 0.325 : $y0 + $w + 0.325}]
+        if {$drawing} {
+            set drawn [gavel::mos $type $w $l $fingers $x $y0 $flip]
+            lassign [dict get $drawn gate] gx1 gy1 gx2 gy2
+            gavel::paint m1 [expr {$x - 0.66}] $gy1 $gx1 $gy2
+        }
+        via1 [expr {$x - 0.5}] $gy
+        pin $gate [expr {$x - 0.5}] $gy $side
+
+        set pitch [expr {[gavel::snap $l] + 0.33}]
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set net [expr {$column % 2 ? $drain : $source}]
+            set cx [expr {$x + 0.145 + $column * $pitch}]
+            if {$net eq $supply} {
+                lappend straps [list $cx $w]
+                continue
+            }
+            set cy [expr {$y0 + $w / 2.0}]
+            via1 $cx $cy
+            pin $net $cx $cy $side
+        }
+        set x [expr {$x + [gavel::mos_length $l $fingers] + $slot}]
+    }
+    set inner_x2 [expr {$x - $slot + $clear}]
+
+    # supply straps to the ring
+    foreach strap $straps {
+        lassign $strap cx w
+        if {$flip} {
+            paint m1 [expr {$cx - 0.115}] [expr {$y0 + $w}] [expr {$cx + 0.115}] [expr {$inner_y2 + $ring / 2.0}]
+        } else {
+            paint m1 [expr {$cx - 0.115}] [expr {$inner_y1 - $ring / 2.0}] [expr {$cx + 0.115}] $y0
+        }
+    }
+
+    set ring_type [expr {$type eq "n" ? "p" : "n"}]
+    if {$drawing} {
+        gavel::draw_ring $ring_type $inner_x1 $inner_y1 $inner_x2 $inner_y2 $ring ""
+    }
+
+    # ring to its supply track, at the far end of the channel side
+    set rx [expr {$inner_x2 + $ring / 2.0}]
+    set ry [expr {$flip ? $inner_y1 - $ring / 2.0 : $inner_y2 + $ring / 2.0}]
+    via1 $rx $ry
+    pin $supply $rx $ry $side
+    return [list [expr {$inner_x1 - $ring - $grow}] [expr {$inner_y1 - $ring - $grow}] \
+        [expr {$inner_x2 + $ring + $grow}] [expr {$inner_y2 + $ring + $grow}]]
+}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+# Packs the nets' tracks into rows, left edge first. A net whose pin from the
+# lower row stands within the spacing of another net's pin from the upper
+# row must take a lower row than that net, or their verticals would meet.
+proc block::pump::assign_rows {nets} {
+    variable pins
+    variable spacing
+    set low {}
+    set high {}
+    foreach entry $pins {
+        lassign $entry net x
+        if {![dict exists $low $net] || $x < [dict get $low $net]} {
+            dict set low $net $x
+        }
+        if {![dict exists $high $net] || $x > [dict get $high $net]} {
+            dict set high $net $x
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $low $net]} {
+            error "charge_pump: net $net has no pin"
+        }
+        dict set below $net {}
+    }
+    foreach lower $pins {
+        lassign $lower net1 x1 - side1
+        if {$side1 ne "lower"} continue
+        foreach upper $pins {
+            lassign $upper net2 x2 - side2
+            if {$side2 ne "upper" || $net1 eq $net2} continue
+            if {abs($x1 - $x2) < $spacing - 1e-6} {
+                dict lappend below $net2 $net1
+            }
+        }
+    }
+
+    set rows {}
+    set placed {}
+    set left $nets
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set waiting 0
+            foreach other [dict get $below $net] {
+                if {$other ni $placed} {
+                    set waiting 1
+                }
+            }
+            if {!$waiting} {
+                lappend ready [list $net [dict get $low $net]]
+            }
+        }
+        if {![llength $ready]} {
+            error "charge_pump: the channel's vertical constraints form a loop among $left"
+        }
+        set row {}
+        set end -1e9
+        foreach entry [lsort -real -index 1 $ready] {
+            set net [lindex $entry 0]
+            if {[dict get $low $net] - 0.40 > $end + 0.40 + 0.30 + 0.05} {
+                lappend row $net
+                set end [dict get $high $net]
+            }
+        }
+        lappend rows $row
+        lappend placed {*}$row
+        set left [lmap net $left {if {$net in $row} continue; set net}]
+    }
+    return $rows
+}
+
+# Verticals of different nets must keep their spacing where they overlap
 proc block::pump::check_verticals {tracks} {
     variable pins
     variable spacing
@@ -84,95 +276,76 @@ proc block::pump::check_verticals {tracks} {
     }
 }
 
-proc block::pump::via2_at {x y} {
-    gavel::paint m2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    gavel::paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # ------------------------------------------------------------------------------
-# Own devices
+# Upper row, pins leave downwards from its bottom edge at upper
 # ------------------------------------------------------------------------------
 
-# Draws a row of devices inside one guard ring. Each device is
-# {w l fingers gate source drain}. With route up the ring's outer top edge
-# lies at edge and every pin leaves upwards, with route down its outer bottom
-# edge does and pins leave downwards. Sources on the ring's own supply are
-# strapped to the ring on met1. Returns the outer box, the n-well included.
-proc block::pump::island {type route devices x0 edge} {
-    set clear 0.50
-    set ring 0.41
-    set slot 1.30
-    set supply [expr {$type eq "n" ? "VSS" : "VDD"}]
-    set grow [expr {$type eq "p" ? 0.18 : 0.0}]
-    set flip [expr {$route eq "down"}]
+proc block::pump::upper_row {parts upper} {
+    dict with parts {}
 
-    set wmax 0
-    foreach device $devices {
-        set wmax [expr {max($wmax, [lindex $device 0])}]
+    # UP mirror. OUT is taken out left of IN, VC straight down.
+    lassign $pump_up_mirror_box bx1 by1 bx2 by2
+    set xp [expr {-$bx1 + 1.0}]
+    set yp [expr {$upper - $by1}]
+    place $pump_up_mirror xup $xp $yp
+    lassign [port_at $pump_up_mirror_labels IN $xp $yp] px py
+    pin up_in [expr {$px + 0.15}] $py upper
+    lassign [port_at $pump_up_mirror_labels VC $xp $yp] px py
+    pin vcp [expr {$px + 0.15}] $py upper
+    lassign [port_at $pump_up_mirror_labels OUT $xp $yp] px py
+    set vx [expr {$xp + 12.2}]
+    paint m2 [expr {$vx - 0.16}] [expr {$py - 0.16}] [expr {$px + 0.15}] [expr {$py + 0.16}]
+    pin up_out $vx $py upper
+    set ry [expr {$yp + $by1 + 0.18 + 0.205}]
+    via1 [expr {$xp + 3.0}] $ry
+    pin VDD [expr {$xp + 3.0}] $ry upper
+    set right [expr {$xp + $bx2}]
+
+    # PMOS devices: drive inverters, reference switch, off pulls, UP
+    # steering switches, cascode bias and buffer load
+    set outer [island p down {
+        {0.84 0.15 1 EN_CP VDD en_bar}
+        {0.84 0.15 1 UP VDD up_bar}
+        {0.84 0.15 1 DN VDD dn_bar}
+        {1 0.5 1 en_bar VDD ref_top}
+        {0.42 0.15 1 EN_CP VDD vcp}
+        {0.42 0.15 1 EN_CP VDD up_in}
+        {2 0.15 1 up_bar up_out VCTRL}
+        {2 0.15 1 UP up_out dummy}
+        {1 4 1 vcp VDD vcp}
+        {1 4 1 vcp VDD vcn}
+        {8 1 1 load VDD load}
+        {8 1 1 load VDD dummy}
+    } [expr {$right + 2.0}] $upper]
+    set right [lindex $outer 2]
+
+    # Reference resistor, turned so that its port lines end on its bottom
+    # edge. N1 and P2 join below that edge, which puts both resistors in
+    # series. The instance is flattened in place, because Magic writes no
+    # RPM layer for a res_high_po inside a subcell and extraction then
+    # finds res_generic_po.
+    lassign $pump_reference_box bx1 by1 bx2 by2
+    set xr [expr {$right + 2.0 - $by1}]
+    set yr [expr {$upper + $bx2}]
+    place $pump_reference xreference $xr $yr 90
+    variable drawing
+    if {$drawing} {
+        magic::select cell xreference
+        magic::flatten -nolabels -doinplace
+        magic::select clear
     }
-    if {$flip} {
-        set low -0.49
-        set high [expr {$wmax + 0.13}]
-        set y0 [expr {$edge + $grow + $ring + $clear - $low}]
-    } else {
-        set low -0.13
-        set high [expr {$wmax + 0.49}]
-        set y0 [expr {$edge - $grow - $ring - $clear - $high}]
-    }
-    set inner_y1 [expr {$y0 + $low - $clear}]
-    set inner_y2 [expr {$y0 + $high + $clear}]
-    set inner_x1 [expr {$x0 + $grow + $ring}]
-
-    # devices
-    set straps {}
-    set x [expr {$inner_x1 + $clear + 0.66}]
-    foreach device $devices {
-        lassign $device w l fingers gate source drain
-        set drawn [gavel::mos $type $w $l $fingers $x $y0 $flip]
-
-        # gate bar out to a via left of the device
-        lassign [dict get $drawn gate] gx1 gy1 gx2 gy2
-        set gy [expr {($gy1 + $gy2) / 2.0}]
-        gavel::paint m1 [expr {$x - 0.66}] $gy1 $gx1 $gy2
-        gavel::via_at via1 [expr {$x - 0.5}] $gy
-        pin $gate [expr {$x - 0.5}] $gy
-
-        foreach key {source drain} net [list $source $drain] {
-            foreach box [dict get $drawn $key] {
-                lassign $box cx1 cy1 cx2 cy2
-                if {$net eq $supply} {
-                    lappend straps [list $cx1 $cy1 $cx2 $cy2]
-                    continue
-                }
-                set cx [expr {($cx1 + $cx2) / 2.0}]
-                set cy [expr {$y0 + $w / 2.0}]
-                gavel::via_at via1 $cx $cy
-                pin $net $cx $cy
-            }
-        }
-        set x [expr {$x + [gavel::mos_length $l $fingers] + $slot}]
-    }
-    set inner_x2 [expr {$x - $slot + $clear}]
-
-    # supply straps to the ring
-    foreach box $straps {
-        lassign $box cx1 cy1 cx2 cy2
-        if {$flip} {
-            gavel::paint m1 $cx1 $cy2 $cx2 [expr {$inner_y2 + $ring / 2.0}]
-        } else {
-            gavel::paint m1 $cx1 [expr {$inner_y1 - $ring / 2.0}] $cx2 $cy1
-        }
-    }
-
-    set outer [gavel::draw_ring [expr {$type eq "n" ? "p" : "n"}] \
-        $inner_x1 $inner_y1 $inner_x2 $inner_y2 $ring ""]
-
-    # ring to its supply track, at the far end of the channel side
-    set rx [expr {$inner_x2 + $ring / 2.0}]
-    set ry [expr {$flip ? $inner_y1 - $ring / 2.0 : $inner_y2 + $ring / 2.0}]
-    gavel::via_at via1 $rx $ry
-    pin $supply $rx $ry
-    return $outer
+    set bottom $upper
+    lassign [port_at $pump_reference_labels P1 $xr $yr 90] px
+    pin ref_top $px $bottom upper
+    lassign [port_at $pump_reference_labels N2 $xr $yr 90] px
+    pin ref $px $bottom upper
+    lassign [port_at $pump_reference_labels N1 $xr $yr 90] nx
+    lassign [port_at $pump_reference_labels P2 $xr $yr 90] qx
+    paint m2 [expr {min($nx, $qx) - 0.16}] [expr {$bottom - 0.32}] \
+        [expr {max($nx, $qx) + 0.16}] [expr {$bottom + 0.32}]
+    set ry [expr {$bottom + 0.205}]
+    via1 [expr {$xr + 5.0}] $ry
+    pin VSS [expr {$xr + 5.0}] $ry upper
 }
 
 # ------------------------------------------------------------------------------
@@ -181,21 +354,18 @@ proc block::pump::island {type route devices x0 edge} {
 
 proc block::charge_pump {folder} {
     set pump::pins {}
+    set pump::drawing 1
     set name charge_pump
 
     # parts and their geometry
     set parts {}
     foreach key {pump_dn_mirror pump_up_mirror pump_reference pump_buffer} {
         set cell [gavel::part $key $folder]
-        dict set parts $key cell $cell
-        dict set parts $key box [pump::cell_box $cell]
-        dict set parts $key labels [pump::labels $folder $cell]
+        dict set parts $key $cell
+        dict set parts ${key}_box [pump::cell_box $cell]
+        dict set parts ${key}_labels [pump::labels $folder $cell]
     }
-    foreach key [dict keys $parts] {
-        set $key [dict get $parts $key cell]
-        set ${key}_box [dict get $parts $key box]
-        set ${key}_labels [dict get $parts $key labels]
-    }
+    dict with parts {}
 
     gavel::start_cell $name
     gavel::reset_ports
@@ -210,16 +380,16 @@ proc block::charge_pump {folder} {
     set yn [expr {-$by2}]
     gavel::place $pump_dn_mirror xdn $xn $yn
     lassign [pump::port_at $pump_dn_mirror_labels IN $xn $yn] px py
-    pump::pin ref [expr {$px + 0.15}] $py
+    pump::pin ref [expr {$px + 0.15}] $py lower
     lassign [pump::port_at $pump_dn_mirror_labels OUT $xn $yn] px py
-    pump::pin dn_out [expr {$px + 0.15}] $py
+    pump::pin dn_out [expr {$px + 0.15}] $py lower
     lassign [pump::port_at $pump_dn_mirror_labels VC $xn $yn] px py
     set vx [expr {$xn + 12.2}]
     gavel::paint m2 [expr {$vx - 0.16}] [expr {$py - 0.16}] [expr {$px + 0.15}] [expr {$py + 0.16}]
-    pump::pin vcn $vx $py
+    pump::pin vcn $vx $py lower
     set ry [expr {$yn + $by2 - 0.205}]
     gavel::via_at via1 [expr {$xn + 2.0}] $ry
-    pump::pin VSS [expr {$xn + 2.0}] $ry
+    pump::pin VSS [expr {$xn + 2.0}] $ry lower
     set right [expr {$xn + $bx2}]
 
     # Buffer pair. Its met2 lines span the pair, so each leaves by a step to
@@ -228,101 +398,22 @@ proc block::charge_pump {folder} {
     set xd [expr {$right + 4.0 - $bx1}]
     set yd [expr {-$by2}]
     gavel::place $pump_buffer xbuffer $xd $yd
-    set inp_y [expr {$yd + 2 * 2.0 + 3.87}]
-    pump::pin VCTRL [expr {$xd + 1.0}] $inp_y
+    pump::pin VCTRL [expr {$xd + 1.0}] [expr {$yd + 2 * 2.0 + 3.87}] lower
     foreach {net line_y step} [list dummy [expr {2 * 2.0 + 3.37}] 1.0 load [expr {2.0 + 2.3}] 1.6 \
             dummy [expr {2.0 + 1.8}] 2.2 tail [expr {2.0 + 1.3}] 2.8] {
         set ly [expr {$yd + $line_y}]
         set vx [expr {$xd - $step}]
         gavel::paint m2 [expr {$vx - 0.16}] [expr {$ly - 0.16}] $xd [expr {$ly + 0.16}]
-        pump::pin $net $vx $ly
+        pump::pin $net $vx $ly lower
     }
     set ry [expr {$yd + $by2 - 0.205}]
     gavel::via_at via1 [expr {$xd + $bx2 - 1.2}] $ry
-    pump::pin VSS [expr {$xd + $bx2 - 1.2}] $ry
+    pump::pin VSS [expr {$xd + $bx2 - 1.2}] $ry lower
     set right [expr {$xd + $bx2}]
-
-    # Reference resistor, turned so that its port lines end on its top edge.
-    # N1 and P2 join above that edge, which puts both resistors in series.
-    # The instance is flattened in place, because Magic writes no RPM layer
-    # for a res_high_po inside a subcell and extraction then finds
-    # res_generic_po.
-    lassign $pump_reference_box bx1 by1 bx2 by2
-    set xr [expr {$right + 2.0 + $by2}]
-    set yr [expr {-$bx2}]
-    gavel::place $pump_reference xreference $xr $yr 270
-    magic::select cell xreference
-    magic::flatten -doinplace
-    magic::select clear
-    set top [expr {$yr + $bx2}]
-    lassign [pump::port_at $pump_reference_labels P1 $xr $yr 270] px py
-    pump::pin ref_top $px $top
-    lassign [pump::port_at $pump_reference_labels N2 $xr $yr 270] px py
-    pump::pin ref $px $top
-    lassign [pump::port_at $pump_reference_labels N1 $xr $yr 270] nx -
-    lassign [pump::port_at $pump_reference_labels P2 $xr $yr 270] qx -
-    gavel::paint m2 [expr {min($nx, $qx) - 0.16}] [expr {$top - 0.32}] \
-        [expr {max($nx, $qx) + 0.16}] [expr {$top + 0.32}]
-    set ry [expr {$top - 0.205}]
-    gavel::via_at via1 [expr {$xr - 5.0}] $ry
-    pump::pin VSS [expr {$xr - 5.0}] $ry
-    set right [expr {$xr - $by1}]
-
-    # PMOS devices: enable and drive inverters, reference switch, off pulls,
-    # UP steering switches, cascode bias and buffer load
-    set outer [pump::island p up {
-        {0.84 0.15 1 EN_CP VDD en_bar}
-        {0.84 0.15 1 UP VDD up_bar}
-        {0.84 0.15 1 DN VDD dn_bar}
-        {1 0.5 1 en_bar VDD ref_top}
-        {0.42 0.15 1 EN_CP VDD vcp}
-        {0.42 0.15 1 EN_CP VDD up_in}
-        {2 0.15 1 up_bar up_out VCTRL}
-        {2 0.15 1 UP up_out dummy}
-        {1 4 1 vcp VDD vcp}
-        {1 4 1 vcp VDD vcn}
-        {8 1 1 load VDD load}
-        {8 1 1 load VDD dummy}
-    } [expr {$right + 2.0}] 0]
-    set right [lindex $outer 2]
-
-    # ------------------------------------------------------------------------
-    # Channel
-    # ------------------------------------------------------------------------
-    set nets {VDD VSS UP DN EN_CP VCTRL en_bar up_bar dn_bar ref_top ref vcn vcp
-        up_in sink_inner up_out dn_out dummy load tail}
-    set tracks {}
-    set y 1.0
-    foreach net $nets {
-        dict set tracks $net $y
-        set y [expr {$y + $pump::track_pitch}]
-    }
-    set upper [expr {$y - $pump::track_pitch + 1.0}]
-
-    # ------------------------------------------------------------------------
-    # Upper row, pins leave downwards
-    # ------------------------------------------------------------------------
-    # UP mirror. OUT is taken out left of IN, VC straight down.
-    lassign $pump_up_mirror_box bx1 by1 bx2 by2
-    set xp [expr {-$bx1 + 1.0}]
-    set yp [expr {$upper - $by1}]
-    gavel::place $pump_up_mirror xup $xp $yp
-    lassign [pump::port_at $pump_up_mirror_labels IN $xp $yp] px py
-    pump::pin up_in [expr {$px + 0.15}] $py
-    lassign [pump::port_at $pump_up_mirror_labels VC $xp $yp] px py
-    pump::pin vcp [expr {$px + 0.15}] $py
-    lassign [pump::port_at $pump_up_mirror_labels OUT $xp $yp] px py
-    set vx [expr {$xp + 12.2}]
-    gavel::paint m2 [expr {$vx - 0.16}] [expr {$py - 0.16}] [expr {$px + 0.15}] [expr {$py + 0.16}]
-    pump::pin up_out $vx $py
-    set ry [expr {$yp + $by1 + 0.18 + 0.205}]
-    gavel::via_at via1 [expr {$xp + 3.0}] $ry
-    pump::pin VDD [expr {$xp + 3.0}] $ry
-    set upper_right [expr {$xp + $bx2}]
 
     # NMOS devices: drive inverters, off pulls, DN steering switches, bias
     # sinks, the cascoded sink of the UP mirror's input and the buffer tail
-    pump::island n down {
+    pump::island n up {
         {0.42 0.15 1 EN_CP VSS en_bar}
         {0.42 0.15 1 UP VSS up_bar}
         {0.42 0.15 1 DN VSS dn_bar}
@@ -333,12 +424,42 @@ proc block::charge_pump {folder} {
         {2 4 1 ref VSS vcp}
         {0.5 4 1 vcn VSS vcn}
         {2 4 1 ref VSS tail}
-        {4 8 2 ref VSS sink_inner}
-        {4 1 2 vcn sink_inner up_in}
-    } [expr {$upper_right + 2.0}] $upper
+        {8 8 1 ref VSS sink_inner}
+        {8 1 1 vcn sink_inner up_in}
+    } [expr {$right + 2.0}] 0
 
     # ------------------------------------------------------------------------
-    # Verticals and tracks
+    # Channel
+    # ------------------------------------------------------------------------
+    # A planning pass of the upper row gives its pins, the rows of tracks
+    # then fix the channel's height, and the row is drawn above it.
+    set nets {VDD VSS UP DN EN_CP VCTRL en_bar up_bar dn_bar ref_top ref vcn vcp
+        up_in sink_inner up_out dn_out dummy load tail}
+    set lower_pins $pump::pins
+    set pump::drawing 0
+    pump::upper_row $parts 0
+    set planned [lrange $pump::pins [llength $lower_pins] end]
+    set rows [pump::assign_rows $nets]
+    set pump::drawing 1
+    set pump::pins $lower_pins
+
+    set tracks {}
+    set y 1.0
+    foreach row $rows {
+        foreach net $row {
+            dict set tracks $net $y
+        }
+        set y [expr {$y + $pump::track_pitch}]
+    }
+    set upper [expr {$y - $pump::track_pitch + 1.0}]
+    pump::upper_row $parts $upper
+    set drawn [lrange $pump::pins [llength $lower_pins] end]
+    if {[lmap entry $drawn {lindex $entry 1}] ne [lmap entry $planned {lindex $entry 1}]} {
+        error "charge_pump: the upper row's pins moved between planning and drawing"
+    }
+
+    # ------------------------------------------------------------------------
+    # Verticals, tracks and ports
     # ------------------------------------------------------------------------
     pump::check_verticals $tracks
     set spans {}
@@ -346,13 +467,10 @@ proc block::charge_pump {folder} {
         lassign $entry net x y
         set ty [dict get $tracks $net]
         gavel::wire m2 $pump::vertical $x $y $x $ty
-        pump::via2_at $x $ty
+        pump::via2 $x $ty
         dict lappend spans $net $x
     }
     foreach net $nets {
-        if {![dict exists $spans $net]} {
-            error "charge_pump: net $net has no pin"
-        }
         set xs [dict get $spans $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.40}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.40}]
