@@ -20,6 +20,12 @@ vmeas   ctrl out 0
 
 xpump vdd 0 up dn en out charge_pump
 
+* With one switch alone on, the buffer cannot carry the other mirror's
+* current, so the dummy node sits near a rail. Mismatch samples then left
+* the default iteration limit at every sweep point and fell back to gmin
+* stepping, about thirty times slower.
+.options itl1=400 itl2=200
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------

@@ -412,7 +412,10 @@ proc block::charge_pump {folder} {
     set right [expr {$xd + $bx2}]
 
     # NMOS devices: drive inverters, off pulls, DN steering switches, bias
-    # sinks, the cascoded sink of the UP mirror's input and the buffer tail
+    # sinks, the cascoded sink of the UP mirror's input and the buffer tail.
+    # The sink is drawn as two fingers of the DN mirror's own unit, because
+    # the kit's model bins give one w 8 l 8 device 5.9 % more current than
+    # two w 4 l 8 units at the same gate voltage.
     pump::island n up {
         {0.42 0.15 1 EN_CP VSS en_bar}
         {0.42 0.15 1 UP VSS up_bar}
@@ -424,8 +427,8 @@ proc block::charge_pump {folder} {
         {2 4 1 ref VSS vcp}
         {0.5 4 1 vcn VSS vcn}
         {2 4 1 ref VSS tail}
-        {8 8 1 ref VSS sink_inner}
-        {8 1 1 vcn sink_inner up_in}
+        {4 8 2 ref VSS sink_inner}
+        {4 1 2 vcn sink_inner up_in}
     } [expr {$right + 2.0}] 0
 
     # ------------------------------------------------------------------------

@@ -38,8 +38,8 @@ XOVCN vcn en_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * UP mirror input sink
 * ------------------------------------------------------------------------------
-XMSINK sink_inner ref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-XCSINK up_in vcn sink_inner VSS sky130_fd_pr__nfet_01v8 w=8 l=1
+XMSINK sink_inner ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2
+XCSINK up_in vcn sink_inner VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
 XOSINK up_in EN_CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * ------------------------------------------------------------------------------
