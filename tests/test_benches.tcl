@@ -223,12 +223,12 @@ proc readout_row {name} {
 set pump_figures {icp_ua iup_ua idn_ua compliance_low_v compliance_high_v updn_pct spo_ps
     dummy_mv idd_on_ua idd_off_na}
 
-# Each current is 1 % off its 0.85 V value half way between two grid points.
-# In the first fixture UP sets the high limit at 1.20 V and DN the low one at
-# 0.36 V, with DN 10 % the larger, in the second DN sets 1.30 V and UP 0.42 V,
-# with UP the larger. 10 % of Icp over 0.7 ns is 70 ps.
+# Each current is 1 % off its 0.85 V value half way between two points of
+# the 20 mV grid. In the first fixture UP sets the high limit at 1.19 V and
+# DN the low one at 0.37 V, with DN 10 % the larger, in the second DN sets
+# 1.29 V and UP 0.43 V, with UP the larger. 10 % of Icp over 0.7 ns is 70 ps.
 test pump_limits_either_current {
-    foreach {fixture low high sign} {pump_up_high 0.36 1.20 -1 pump_dn_high 0.42 1.30 1} {
+    foreach {fixture low high sign} {pump_up_high 0.37 1.19 -1 pump_dn_high 0.43 1.29 1} {
         set figures [bench_figures bench/charge_pump.sp tests/cases/bench/$fixture.spice $pump_figures]
         check {abs([dict get $figures compliance_low_v] - $low) < 1e-6} "$fixture $figures"
         check {abs([dict get $figures compliance_high_v] - $high) < 1e-6} "$fixture $figures"
@@ -263,6 +263,14 @@ test pump_rows_just_past {
             check {$figure < $limit && $figure > $limit - 0.2} "$row $limit"
         }
     }
+}
+
+# A mismatch sample takes the 0.85 V point alone and prints no sweep figure
+test pump_sampled_point {
+    set figures [bench_figures bench/charge_pump.sp tests/cases/bench/pump_sampled.spice {icp_ua spo_ps}]
+    check {abs([dict get $figures icp_ua] - 6.0) < 1e-6} $figures
+    check {abs([dict get $figures spo_ps] - 70.0) < 1e-6} $figures
+    check {![dict exists $figures compliance_low_v] && ![dict exists $figures idd_on_ua]} $figures
 }
 
 test pump_missing_cell {

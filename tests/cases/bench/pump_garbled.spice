@@ -1,6 +1,8 @@
 * ==============================================================================
 * pump_garbled.spice    charge pump with an unbalanced expression
 * ==============================================================================
+* nominal run of the kit's mismatch switch
+.param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = 25u
 bup    VSS VCTRL i = (v(UP) > 0.9 * 6u

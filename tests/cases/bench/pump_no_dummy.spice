@@ -1,6 +1,8 @@
 * ==============================================================================
 * pump_no_dummy.spice    charge pump without its dummy node
 * ==============================================================================
+* nominal run of the kit's mismatch switch
+.param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = 25u
 bup    VSS VCTRL i = (v(UP) > 0.9) * 6u

@@ -1,6 +1,8 @@
 * ==============================================================================
 * pump_past_lower.spice    Icp and offset just past the lower limits
 * ==============================================================================
+* nominal run of the kit's mismatch switch
+.param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = v(EN_CP) > 0.9 ? 20u : 1n
 bup    VSS VCTRL i = (v(UP) > 0.9) * (v(EN_CP) > 0.9) * 4.38368u * (1 - 0)
