@@ -1,7 +1,7 @@
 * ==============================================================================
 * pump_dn_high.spice    DN sets the high limit, UP the low one, UP larger
 * ==============================================================================
-* nominal run of the kit's mismatch switch
+* the kit's mismatch switch, off as in a nominal run
 .param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = v(EN_CP) > 0.9 ? 25u : 1n

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pump_no_dummy.spice    charge pump without its dummy node
 * ==============================================================================
-* nominal run of the kit's mismatch switch
+* the kit's mismatch switch, off as in a nominal run
 .param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = 25u

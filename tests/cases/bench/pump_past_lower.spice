@@ -1,7 +1,7 @@
 * ==============================================================================
 * pump_past_lower.spice    Icp and offset just past the lower limits
 * ==============================================================================
-* nominal run of the kit's mismatch switch
+* the kit's mismatch switch, off as in a nominal run
 .param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = v(EN_CP) > 0.9 ? 20u : 1n

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pump_past_upper.spice    compliance, Icp, offset and supply just past the upper limits
 * ==============================================================================
-* nominal run of the kit's mismatch switch
+* the kit's mismatch switch, off as in a nominal run
 .param MC_MM_SWITCH=0
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = v(EN_CP) > 0.9 ? 40.1u : 1n

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pump_sampled.spice    the DN-high pump in a mismatch sample
 * ==============================================================================
-* mismatch sample of the kit's mismatch switch
+* the kit's mismatch switch, on as in a mismatch sample
 .param MC_MM_SWITCH=1
 .subckt charge_pump VDD VSS UP DN EN_CP VCTRL
 bidd   VDD VSS i = v(EN_CP) > 0.9 ? 25u : 1n
