@@ -34,7 +34,7 @@ VDD      supply     1.8 V
 VSS      supply     ground
 UP       input      sources Icp into VCTRL while high
 DN       input      sinks Icp from VCTRL while high
-EN_CP    input      enables the pump and its bias; low leaves VCTRL floating
+EN_CP    input      enables the pump and its bias, leaves VCTRL floating while low
 VCTRL    output     pump current to the loop filter
 =======  =========  ======================================================
 
@@ -44,12 +44,12 @@ VCTRL    output     pump current to the loop filter
 The reference is the pair of four-segment resistors of
 gavel_resistor_array_w0p35_l20_s4_n2_d1 in series, 167 kOhm at tt, fed from
 VDD through a PMOS switch into the input of the DN mirror
-gavel_current_mirror_n_w4_l8_r1_cl1. The DN mirror's output is therefore
-the reference current itself. A cascoded copy of the DN input, drawn as two
+gavel_current_mirror_n_w4_l8_r1_cl1, so the DN current is the mirror's copy
+of the reference current. A cascoded copy of the DN input, drawn as two
 fingers of the same w 4 l 8 unit under a w 4 l 1 cascode, sinks the input
 current of the UP mirror gavel_current_mirror_p_w8_l8_r1_cl1. The copy's
 cascode holds its drain near the DN input's inner node. Without it the UP
-current was 0.7 to 1.0 % above the DN current in schematic scratch runs,
+current was 0.66 to 0.99 % above the DN current in schematic scratch runs,
 because the UP mirror's input sits 0.1 to 0.3 V above that node.
 
 The cascode gates come from two branches of about 3 uA. An NMOS of w 2 l 4
@@ -106,7 +106,7 @@ pump_area                at most 2,000 um2    layout bounding box
 
 The compliance rows make the VCO range rows, taken at VCTRL 0.5 V and 1.1 V,
 reachable (Design review of the architecture, DR6). The current band comes
-from the loop sizing, section 2.1 below.
+from the loop sizing, section 1.6.
 
 1.4 Figures
 -----------
@@ -169,20 +169,17 @@ ss_hot     4.755 uA  5.160 uA  5.567 uA
 ff_cold    6.159 uA  6.736 uA  7.309 uA
 =========  ========  ========  ========
 
-Icp moves by 5.38 uA/V at tt, which is +-8.2 % over the supply range. The spread over corners and
-supplies is 4.755 uA to 7.309 uA. The supply current at ff_cold and 1.89 V
-is 31.14 uA.
+Icp moves by 5.38 uA/V at tt, which is +-8.2 % over the supply range. The
+spread over corners and supplies is 4.755 uA to 7.309 uA. The supply current
+at ff_cold and 1.89 V is 31.14 uA.
 
-At ff_cold and 1.89 V, Icp lies 0.31 uA above the band of section 2.1, which
+At ff_cold and 1.89 V, Icp lies 0.31 uA above the band of section 1.6, which
 the pump_current row holds at 1.8 V only. That corner also has the loop
 filter's resistor low, and sizing/loop.tcl with the ff_cold filter at 7.5 uA
 gives 50.3 degrees and REF / fc of 17.5 at 60 MHz/V, and 50.5 degrees and
 12.2 at 90 MHz/V, so the loop keeps its bounds there.
 
-2 Loop sizing of the pump current
-=================================
-
-2.1 Current band
+1.6 Current band
 ----------------
 
 The pump current band is taken from sizing/loop.tcl with the loop filter at
@@ -210,16 +207,14 @@ Icp       filter     Kvco    fc         REF / fc   margin
 Every bound holds at both ends. The margin with the ff_cold filter at
 60 MHz/V falls under 45 degrees below about 4.35 uA (44.9 degrees at
 4.3 uA), and REF / fc with the ss_hot filter at 90 MHz/V falls under 10
-above 7.0 uA (9.98 at 7.1 uA). The band holds any pump current at any
-filter corner. The pump's own reference moves with the same kind of
-resistor as the loop filter's zero, so in practice Icp is low where R is
-high (ss_hot) and high where R is low (ff_cold), which the band does not
-need.
+above 7.0 uA (9.98 at 7.1 uA). Inside the band REF / fc falls steadily
+with Icp and the margin peaks once, so neither goes below its value at an
+end, and the band holds at every filter corner. The pump's own reference
+uses the same kind of resistor as the loop filter's zero, so Icp is low
+where R is high (ss_hot) and high where R is low (ff_cold). The band does
+not rely on that.
 
-3 Checks
-========
-
-3.1 Hand check of the reference current
+1.7 Hand check of the reference current
 ---------------------------------------
 
 One w 0.35 l 20 segment of res_high_po is 20.86 kOhm at tt in an
@@ -232,7 +227,7 @@ in the same run and 5.881 uA in the bench at tt. Both resistors in parallel
 would give about four times that current, and one resistor alone about
 twice.
 
-3.2 Tests
+1.8 Tests
 ---------
 
 The bench is tested on behavioural pump cells in tests/cases/bench/ by
@@ -245,8 +240,8 @@ more runs as a mismatch sample, which must print the current figures
 alone. A cell without the pump, a cell with a garbled expression and a cell
 without a dummy node must each make the bench fail.
 
-4 Open items
-============
+1.9 Open items
+--------------
 
 The layout's bounding box is 5,207.9 um2 in the lvs figure of ``signoff run
 signoff/readout.toml --only drc,lvs,pex``, against the 2,000 um2 of the
