@@ -52,14 +52,30 @@ proc bench_figures {deck fixture names {corner tt}} {
     return $figures
 }
 
-# Limit of a row in signoff/CONFIG.toml, its min or max
-proc row_limit {config name bound} {
+# Limits of a row in signoff/CONFIG.toml, as a dict with min and max
+proc row_limits {config name} {
     global root
     set handle [open $root/signoff/$config.toml]
     set text [read $handle]
     close $handle
-    if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*?\\n$bound\\s*=\\s*(-?\[0-9.\]+)" $text -> limit]} {
+    foreach block [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] {
+        if {![regexp "\\n?name\\s*=\\s*\"$name\"" $block]} continue
+        set limits {}
+        foreach key {min max} {
+            if {[regexp -line "^$key\\s*=\\s*(-?\[0-9.\]+)" $block -> value]} {
+                dict set limits $key $value
+            }
+        }
+        return $limits
+    }
+    error "row $name not found in signoff/$config.toml"
+}
+
+# One limit of a row, its min or max
+proc row_limit {config name bound} {
+    set limits [row_limits $config $name]
+    if {![dict exists $limits $bound]} {
         error "row $name has no $bound in signoff/$config.toml"
     }
-    return $limit
+    return [dict get $limits $bound]
 }

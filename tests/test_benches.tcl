@@ -352,28 +352,11 @@ test detector_missing_cell {
 
 test detector_output_without_edges {
     must_fail {bench_figures bench/detector.sp tests/cases/bench/detector_no_edge.spice {span_ps}} "*"
+}
 
+# ------------------------------------------------------------------------------
 # Charge pump
 # ------------------------------------------------------------------------------
-
-# Limits of a row in signoff/readout.toml, as a dict with min and max
-proc readout_row {name} {
-    global root
-    set handle [open $root/signoff/readout.toml]
-    set text [read $handle]
-    close $handle
-    foreach block [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] {
-        if {![regexp "\\n?name\\s*=\\s*\"$name\"" $block]} continue
-        set limits {}
-        foreach key {min max} {
-            if {[regexp -line "^$key\\s*=\\s*(-?\[0-9.\]+)" $block -> value]} {
-                dict set limits $key $value
-            }
-        }
-        return $limits
-    }
-    error "row $name not found in signoff/readout.toml"
-}
 
 set pump_figures {icp_ua iup_ua idn_ua compliance_low_v compliance_high_v updn_pct spo_ps
     dummy_mv idd_on_ua idd_off_na}
@@ -409,7 +392,7 @@ test pump_rows_just_past {
             pump_phase_offset    $upper spo_ps            30.1  max \
             pump_phase_offset    $lower spo_ps            -30.1 min \
             pump_supply_current  $upper idd_on_ua         40.1  max] {
-        set limit [dict get [readout_row $row] $bound]
+        set limit [dict get [row_limits readout $row] $bound]
         set figure [dict get $figures $name]
         check {abs($figure - $value) < 1e-4} "$row $figures"
         if {$bound eq "max"} {
