@@ -211,6 +211,17 @@ proc block::vco {folder} {
     gavel::via_at via3 $vss_x $vss_y
     gavel::wire m4 $track $vss_x [expr {$pin(N4) - 0.165}] $vss_x [expr {$vss_y + 0.165}]
 
+    # the array's tap ring and dummies to VSS in metal, not through the substrate
+    lassign [gavel::cell_box $resistor] - ry1 rx2 -
+    set tap_x [expr {$resistor_x + $rx2 - 1.6}]
+    set tap_y [expr {$resistor_y + $ry1 + 0.205}]
+    set join_y [expr {$pin(N4) + 0.3}]
+    gavel::via_at {via1 via2 via3} $tap_x $tap_y
+    gavel::pad $tap_x $tap_y
+    gavel::via_at via3 $tap_x $join_y
+    gavel::wire m4 $track $tap_x [expr {$tap_y - 0.165}] $tap_x [expr {$join_y + 0.165}]
+    gavel::wire m3 $track [expr {$tap_x - 0.165}] $join_y [expr {$vss_x + 0.165}] $join_y
+
     # P3 and P4 to the input device's sources
     foreach name {P3 P4} {
         gavel::wire m2 0.32 [expr {$edge - 0.15}] $pin($name) [expr {$join_x + 0.14}] $pin($name)
