@@ -41,6 +41,61 @@ proc check_one {cell folder scratch} {
     return [query::check_cell $mag $ext tap_node]
 }
 
+# Parsed .mag of a child cell: beside the block, at the path of its use
+# line, or among the kit's libraries
+proc child_mag {folder cell path} {
+    set candidates {}
+    if {$path ne ""} {
+        set path [string map [list \$PDKPATH $::env(PDK_ROOT)/sky130A \$PDK_ROOT $::env(PDK_ROOT)] $path]
+        lappend candidates $path/$cell.mag
+    }
+    lappend candidates $folder/$cell.mag
+    lappend candidates {*}[lsort [glob -nocomplain $::env(PDK_ROOT)/sky130A/libs.ref/*/mag/$cell.mag]]
+    foreach candidate $candidates {
+        if {[file isfile $candidate]} {
+            return [query::read_mag $candidate 1]
+        }
+    }
+    error "no .mag for the instance cell $cell"
+}
+
+# A block is flattened into a scratch cell, with every label of its
+# instances kept under the instance name, and extracted flat
+proc check_block {cell folder scratch} {
+    set path $folder/$cell.mag
+    set mag [query::read_mag $path 1]
+    if {$cell in [magic::cellname list allcells]} {
+        error "$cell is listed twice"
+    }
+    set parts [query::part_areas [dict get $mag uses] [list child_mag $folder]]
+    magic::load [file rootname $path] -silent
+    if {[magic::cellname list self] ne $cell} {
+        error "Magic did not load $cell from $path"
+    }
+
+    set flat ${cell}__flat
+    if {$flat in [magic::cellname list allcells]} {
+        error "$flat is already a cell"
+    }
+    magic::flatten $flat
+    magic::load $flat -silent
+    if {[magic::cellname list self] ne $flat} {
+        error "Magic did not flatten $cell"
+    }
+    magic::cellname filepath $flat $scratch
+    magic::save
+    set ext_path $scratch/$flat.ext
+    file delete $ext_path
+    magic::extract path $scratch
+    magic::extract all
+    if {![file isfile $ext_path]} {
+        error "extraction wrote no $ext_path"
+    }
+    set flat_mag [query::read_mag $scratch/$flat.mag]
+    set ext [query::read_ext $ext_path]
+    return [query::check_block $flat_mag $ext $parts tap_node]
+}
+
 proc main {} {
     global root
     foreach name {QUERY_CELLS QUERY_MAG} {
@@ -48,20 +103,14 @@ proc main {} {
             error "$name is not set"
         }
     }
-    set list $::env(QUERY_CELLS)
     set folder [file normalize $::env(QUERY_MAG)]
     if {![file isdirectory $folder]} {
         error "QUERY_MAG $folder is not a folder"
     }
-    set cells {}
-    foreach line [split [query::read_file $list] \n] {
-        set line [string trim $line]
-        if {$line ne ""} {
-            lappend cells $line
-        }
-    }
-    if {![llength $cells]} {
-        error "$list lists no cells"
+    set cells [cell_list $::env(QUERY_CELLS)]
+    set blocks {}
+    if {[info exists ::env(QUERY_BLOCKS)] && $::env(QUERY_BLOCKS) ne ""} {
+        set blocks [cell_list $::env(QUERY_BLOCKS)]
     }
 
     set scratch $root/build/query/run[pid]
@@ -70,8 +119,9 @@ proc main {} {
     magic::snap internal
 
     set failed 0
-    foreach cell $cells {
-        if {[catch {check_one $cell $folder $scratch} failures]} {
+    foreach {cell check} [concat {*}[lmap cell $cells {list $cell check_one}] \
+            {*}[lmap cell $blocks {list $cell check_block}]] {
+        if {[catch {$check $cell $folder $scratch} failures]} {
             set failures [list $failures]
         }
         if {[llength $failures]} {
@@ -82,8 +132,22 @@ proc main {} {
         }
     }
     file delete -force $scratch
-    puts "checked [llength $cells] cells, $failed failed"
+    puts "checked [llength $cells] cells and [llength $blocks] blocks, $failed failed"
     return $failed
+}
+
+proc cell_list {path} {
+    set cells {}
+    foreach line [split [query::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend cells $line
+        }
+    }
+    if {![llength $cells]} {
+        error "$path lists no cells"
+    }
+    return $cells
 }
 
 if {[catch {main} result]} {

@@ -57,8 +57,8 @@ proc query::integers {words where} {
     }
 }
 
-proc query::read_mag {path} {
-    if {[catch {parse_mag [read_file $path]} message]} {
+proc query::read_mag {path {hierarchy 0}} {
+    if {[catch {parse_mag [read_file $path] $hierarchy} message]} {
         error "[file tail $path]: $message"
     }
     return $message
@@ -80,11 +80,13 @@ proc query::numbered_lines {text} {
     return $result
 }
 
-# Returns a dict of rects (type x1 y1 x2 y2), labels (name layer box port)
-# and bbox, all in internal units of 0.005 um.
-proc query::parse_mag {text} {
+# Returns a dict of rects (type x1 y1 x2 y2), labels (name layer box port),
+# bbox and uses (cell instance path transform), all in internal units of
+# 0.005 um. A cell with instances is refused unless hierarchy is set.
+proc query::parse_mag {text {hierarchy 0}} {
     set rects {}
     set labels {}
+    set uses {}
     set section ""
     set magscale {1 1}
     set ended 0
@@ -149,7 +151,10 @@ proc query::parse_mag {text} {
             }
             string {}
             use - transform - box - array {
-                error "$where: cell is not flat ($line)"
+                if {!$hierarchy} {
+                    error "$where: cell is not flat ($line)"
+                }
+                set uses [use_line $uses $keyword $line $where]
             }
             default {
                 error "$where is not understood: $line"
@@ -159,6 +164,11 @@ proc query::parse_mag {text} {
     }
     if {!$ended} {
         error "no << end >>, the file is cut short"
+    }
+    foreach use $uses {
+        if {![dict exists $use transform]} {
+            error "instance [dict get $use instance] has no transform"
+        }
     }
 
     # A .mag without magscale is in lambda, which is two internal units
@@ -186,7 +196,47 @@ proc query::parse_mag {text} {
         lappend scaled $label
     }
     set labels $scaled
-    return [dict create rects $rects labels $labels bbox [bbox $rects]]
+    set scaled {}
+    foreach use $uses {
+        lassign [dict get $use transform] a b c d e f
+        dict set use transform [list $a $b [expr {$c * $factor}] $d $e [expr {$f * $factor}]]
+        lappend scaled $use
+    }
+    return [dict create rects $rects labels $labels bbox [bbox $rects] uses $scaled]
+}
+
+# use CELL INSTANCE ?PATH? opens an instance, then transform a b c d e f
+# (x' = a x + b y + c, y' = d x + e y + f) and box belong to it
+proc query::use_line {uses keyword line where} {
+    switch -- $keyword {
+        use {
+            if {[llength $line] < 3 || [llength $line] > 4} {
+                error "$where is garbled: $line"
+            }
+            lappend uses [dict create cell [lindex $line 1] instance [lindex $line 2] \
+                path [lindex $line 3]]
+        }
+        transform - box {
+            set count [expr {$keyword eq "transform" ? 6 : 4}]
+            if {![llength $uses] || [llength $line] != $count + 1} {
+                error "$where is garbled: $line"
+            }
+            integers [lrange $line 1 end] $where
+            if {$keyword eq "transform"} {
+                lassign [lrange $line 1 end] a b c d e f
+                if {abs($a) + abs($b) != 1 || abs($d) + abs($e) != 1 || abs($a) != abs($e)} {
+                    error "$where is no rotation or mirror of a whole quarter turn: $line"
+                }
+                set use [lindex $uses end]
+                dict set use transform [lrange $line 1 end]
+                lset uses end $use
+            }
+        }
+        array {
+            error "$where: arrayed instances are not read ($line)"
+        }
+    }
+    return $uses
 }
 
 proc query::bbox {rects} {
@@ -215,12 +265,14 @@ proc query::read_ext {path} {
     return $message
 }
 
-# Returns a dict of ports (name -> box) and devices (list of device dicts)
+# Returns a dict of ports (name -> box), devices (list of device dicts) and
+# aliases (other label -> node name, from the equiv lines)
 proc query::parse_ext {text} {
     set ignored {timestamp version tech style scale resistclasses parameters
-        node substrate cap subcap merge equiv killnode attr}
+        substrate cap subcap merge killnode attr}
     set ports {}
     set devices {}
+    set aliases {}
     set seen {}
     foreach {number line} [numbered_lines $text] {
         set where "line $number"
@@ -243,6 +295,17 @@ proc query::parse_ext {text} {
             use {
                 error "$where: cell is not flat ($line)"
             }
+            node {
+                if {[llength $line] < 2} {
+                    error "$where is garbled: $line"
+                }
+            }
+            equiv {
+                if {[llength $line] != 3} {
+                    error "$where is garbled: $line"
+                }
+                dict set aliases [lindex $line 2] [lindex $line 1]
+            }
             default {
                 if {$keyword ni $ignored} {
                     error "$where is not understood: $line"
@@ -255,7 +318,7 @@ proc query::parse_ext {text} {
             error "no '$keyword' line, not an extraction"
         }
     }
-    return [dict create ports $ports devices $devices]
+    return [dict create ports $ports devices $devices aliases $aliases]
 }
 
 # device CLASS MODEL x1 y1 x2 y2 KEY=VALUE... SUBSTRATE {NET LENGTH ATTRS}...
@@ -961,14 +1024,18 @@ proc query::unit_key {device} {
 }
 
 # Every dummy is tied to the port of its kind: the ground port for NMOS,
-# resistors and capacitors, the supply port for PMOS
-proc query::check_ties {devices ports} {
+# resistors and capacitors, the supply port for PMOS. Judged is a list of
+# device indices, or all; the other devices still count for floating nodes.
+proc query::check_ties {devices ports {judged all}} {
     variable port_names
     set kinds [port_kinds $ports]
     set supplies [supply_ports $ports]
     set private [private_nets $devices $ports]
     set pairs {}
+    set index -1
     foreach device $devices {
+        incr index
+        if {$judged ne "all" && $index ni $judged} continue
         if {![is_dummy $device $supplies $private]} continue
         set kind [tie_kind $device]
         set port [dict get $kinds $kind]
@@ -1496,5 +1563,248 @@ proc query::check_cell {mag ext node} {
     lappend failures {*}[check_rings $devices $ports [dict get $mag rects] \
         [dict get $mag bbox] $node]
     lappend failures {*}[check_ties $devices $ports]
+    return $failures
+}
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+namespace eval query {
+    # Device layers that place a device in the instance painting them
+    variable device_layers {*mos* *polyres mimcap*}
+
+    # Kit standard cells are the foundry's drawing, not the project's
+    variable kit_cells {sky130_fd_sc_*}
+}
+
+proc query::kit_cell {cell} {
+    variable kit_cells
+    foreach pattern $kit_cells {
+        if {[string match $pattern $cell]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc query::device_layer {layer} {
+    variable device_layers
+    foreach pattern $device_layers {
+        if {[string match $pattern $layer]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Point or rect through a transform a b c d e f
+proc query::move_point {transform x y} {
+    lassign $transform a b c d e f
+    return [list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]]
+}
+
+proc query::move_rect {transform x1 y1 x2 y2} {
+    lassign [move_point $transform $x1 $y1] ax ay
+    lassign [move_point $transform $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# Transform of a child of a child: inner first, then outer
+proc query::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
+}
+
+# Quarter-turn transforms are orthogonal, so the inverse is the transpose
+proc query::invert {transform} {
+    lassign $transform a b c d e f
+    return [list $a $d [expr {-($a * $c + $d * $f)}] $b $e [expr {-($b * $c + $e * $f)}]]
+}
+
+# Device areas of every instance of a block, in the block's units. Reader
+# is a command prefix taking a cell name and the path of its use line and
+# returning the cell's parsed .mag. Returns a list of dicts: instance, cell,
+# transform and areas {kit x1 y1 x2 y2}, kit being 1 for the paint of a kit
+# standard cell at any depth.
+proc query::part_areas {uses reader} {
+    set result {}
+    foreach use $uses {
+        set areas [instance_areas [dict get $use cell] [dict get $use path] \
+            [dict get $use transform] 0 $reader {}]
+        lappend result [dict create instance [dict get $use instance] cell [dict get $use cell] \
+            transform [dict get $use transform] areas $areas]
+    }
+    return $result
+}
+
+proc query::instance_areas {cell path transform kit reader above} {
+    if {$cell in $above} {
+        error "$cell holds itself"
+    }
+    set kit [expr {$kit || [kit_cell $cell]}]
+    set mag [{*}$reader $cell $path]
+    set areas {}
+    foreach rect [dict get $mag rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {[device_layer $layer]} {
+            lappend areas [list $kit {*}[move_rect $transform $x1 $y1 $x2 $y2]]
+        }
+    }
+    foreach use [dict get $mag uses] {
+        lappend areas {*}[instance_areas [dict get $use cell] [dict get $use path] \
+            [compose $transform [dict get $use transform]] $kit $reader [concat $above $cell]]
+    }
+    return $areas
+}
+
+# Owner of each device: a list of {instance kit}, instance "" for the
+# block's own paint. The unit square at a device's position lies in its
+# channel, body or plate, so it lies in the paint of one instance at most.
+proc query::owners {devices parts} {
+    set result {}
+    foreach device $devices {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set found {}
+        set kit 0
+        foreach part $parts {
+            foreach area [dict get $part areas] {
+                lassign $area in_kit x1 y1 x2 y2
+                if {$x1 <= $x && $x + 1 <= $x2 && $y1 <= $y && $y + 1 <= $y2} {
+                    if {[dict get $part instance] ni $found} {
+                        lappend found [dict get $part instance]
+                    }
+                    set kit [expr {$kit || $in_kit}]
+                }
+            }
+        }
+        if {[llength $found] > 1} {
+            error "[describe $device] lies in the instances [join $found { and }]"
+        }
+        lappend result [list [lindex $found 0] $kit]
+    }
+    return $result
+}
+
+# Node name of a label, through the equiv lines of the extraction
+proc query::node_name {aliases name} {
+    set seen {}
+    while {[dict exists $aliases $name] && $name ni $seen} {
+        lappend seen $name
+        set name [dict get $aliases $name]
+    }
+    return $name
+}
+
+proc query::named_node {aliases node args} {
+    return [node_name $aliases [{*}$node {*}$args]]
+}
+
+# Ports of one owner's devices: the block's ports, every net shared with a
+# device of another owner, and every net labelled by the instance's own
+# ports (INSTANCE.NAME after flattening)
+proc query::owner_ports {devices owners indices instance ports aliases} {
+    set inside {}
+    foreach index $indices {
+        dict set inside $index 1
+    }
+    set own_nets {}
+    foreach index $indices {
+        foreach net [device_nets [lindex $devices $index]] {
+            dict set own_nets $net 1
+        }
+    }
+    set result $ports
+    set index 0
+    foreach device $devices {
+        if {![dict exists $inside $index]} {
+            foreach net [device_nets $device] {
+                if {[dict exists $own_nets $net] && $net ni $result} {
+                    lappend result $net
+                }
+            }
+        }
+        incr index
+    }
+    if {$instance ne ""} {
+        set labelled {}
+        dict for {alias name} $aliases {
+            if {[string match $instance.* $alias]} {
+                lappend labelled [node_name $aliases $alias]
+            }
+        }
+        foreach net [dict keys $own_nets] {
+            if {($net in $labelled || [string match $instance.* $net]) && $net ni $result} {
+                lappend result $net
+            }
+        }
+    }
+    return $result
+}
+
+# Device positions in the frame of the instance, the unit square moved back
+proc query::in_frame {devices transform} {
+    set back [invert $transform]
+    set result {}
+    foreach device $devices {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        lassign [move_rect $back $x $y [expr {$x + 1}] [expr {$y + 1}]] x1 y1
+        dict set device x $x1
+        dict set device y $y1
+        lappend result $device
+    }
+    return $result
+}
+
+# A block flattened into one cell, with the device areas of its instances.
+# Matched sets, sizes, centroids and dummies are found among the devices of
+# one owner only: each instance, and the block's own devices. Rings and
+# ties are checked on every device against the block's own ports. Devices
+# of kit standard cells take part in no check; their nets still count.
+proc query::check_block {mag ext parts node} {
+    set failures [check_ports $mag $ext]
+    set devices [dict get $ext devices]
+    set ports [dict keys [dict get $ext ports]]
+    set aliases [dict get $ext aliases]
+    set owners [owners $devices $parts]
+
+    set project {}
+    set members {}
+    set index 0
+    foreach owner $owners {
+        lassign $owner instance kit
+        if {!$kit} {
+            lappend project $index
+            dict lappend members $instance $index
+        }
+        incr index
+    }
+
+    # matched sets of each owner
+    foreach part [concat [list [dict create instance "" cell "" transform {1 0 0 0 1 0}]] $parts] {
+        set instance [dict get $part instance]
+        if {![dict exists $members $instance]} continue
+        set indices [dict get $members $instance]
+        set local_ports [owner_ports $devices $owners $indices $instance $ports $aliases]
+        set local [in_frame [lmap index $indices {lindex $devices $index}] [dict get $part transform]]
+        if {$instance eq ""} {
+            set prefix "own devices"
+        } else {
+            set prefix "part $instance ([dict get $part cell])"
+        }
+        foreach failure [concat [check_sizes $local $local_ports] [check_centroids $local $local_ports] \
+                [check_dummies $local $local_ports]] {
+            lappend failures "$prefix: $failure"
+        }
+    }
+
+    set judged [lmap index $project {lindex $devices $index}]
+    lappend failures {*}[check_rings $judged $ports [dict get $mag rects] [dict get $mag bbox] \
+        [list query::named_node $aliases $node]]
+    lappend failures {*}[check_ties $devices $ports $project]
     return $failures
 }
