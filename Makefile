@@ -42,10 +42,12 @@ build/netlist/.done: $(SOURCES) netlist/netlister.tcl
 test: all
 	tclsh tests/run.tcl
 
-# Magic's messages go to build/query/check_layout.log, the verdicts to the console
+# Magic's messages go to build/query/check_layout.log, the verdicts to the console.
+# The readout blocks are checked as well when they have been drawn.
 check-layout: all
 	@mkdir -p build/query
 	@QUERY_CELLS=build/primitives.cells QUERY_MAG=build/mag \
+	    QUERY_BLOCKS=$$(test -f build/readout.cells && echo build/readout.cells) \
 	    $(MAGIC) layout/query/check_layout.tcl </dev/null >build/query/check_layout.log 2>&1; \
 	status=$$?; \
 	grep -E '^[^ ]+: (ok|FAIL)|^checked ' build/query/check_layout.log || tail -20 build/query/check_layout.log; \

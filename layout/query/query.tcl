@@ -1689,24 +1689,60 @@ proc query::owners {devices parts} {
     return $result
 }
 
-# Node name of a label, through the equiv lines of the extraction
-proc query::node_name {aliases name} {
-    set seen {}
-    while {[dict exists $aliases $name] && $name ni $seen} {
-        lappend seen $name
-        set name [dict get $aliases $name]
+# Name of every net by its labels: a port of the block where the net
+# carries one, else the node name of the extraction. Magic can name a node
+# after a plain label, such as the substrate after a kit cell's VNB, and
+# give the port only as an equiv. Returns a dict name -> net.
+proc query::net_names {aliases ports} {
+    set members {}
+    dict for {alias name} $aliases {
+        set seen {}
+        while {[dict exists $aliases $name] && $name ni $seen} {
+            lappend seen $name
+            set name [dict get $aliases $name]
+        }
+        dict lappend members $name $alias
+    }
+    set result {}
+    dict for {node names} $members {
+        set chosen $node
+        foreach name [lsort [concat [list $node] $names]] {
+            if {$name in $ports} {
+                set chosen $name
+                break
+            }
+        }
+        foreach name [concat [list $node] $names] {
+            dict set result $name $chosen
+        }
+    }
+    return $result
+}
+
+proc query::net_of {names name} {
+    if {[dict exists $names $name]} {
+        return [dict get $names $name]
     }
     return $name
 }
 
-proc query::named_node {aliases node args} {
-    return [node_name $aliases [{*}$node {*}$args]]
+# Devices with their gate, terminals and body renamed
+proc query::rename_nets {devices names} {
+    set result {}
+    foreach device $devices {
+        foreach key {gate body} {
+            dict set device $key [net_of $names [dict get $device $key]]
+        }
+        dict set device terminals [lmap net [dict get $device terminals] {net_of $names $net}]
+        lappend result $device
+    }
+    return $result
 }
 
 # Ports of one owner's devices: the block's ports, every net shared with a
 # device of another owner, and every net labelled by the instance's own
 # ports (INSTANCE.NAME after flattening)
-proc query::owner_ports {devices owners indices instance ports aliases} {
+proc query::owner_ports {devices indices instance ports names} {
     set inside {}
     foreach index $indices {
         dict set inside $index 1
@@ -1730,14 +1766,13 @@ proc query::owner_ports {devices owners indices instance ports aliases} {
         incr index
     }
     if {$instance ne ""} {
-        set labelled {}
-        dict for {alias name} $aliases {
-            if {[string match $instance.* $alias]} {
-                lappend labelled [node_name $aliases $alias]
+        dict for {name net} $names {
+            if {[string match $instance.* $name] && [dict exists $own_nets $net] && $net ni $result} {
+                lappend result $net
             }
         }
         foreach net [dict keys $own_nets] {
-            if {($net in $labelled || [string match $instance.* $net]) && $net ni $result} {
+            if {[string match $instance.* $net] && $net ni $result} {
                 lappend result $net
             }
         }
@@ -1767,9 +1802,9 @@ proc query::in_frame {devices transform} {
 # of kit standard cells take part in no check; their nets still count.
 proc query::check_block {mag ext parts node} {
     set failures [check_ports $mag $ext]
-    set devices [dict get $ext devices]
     set ports [dict keys [dict get $ext ports]]
-    set aliases [dict get $ext aliases]
+    set names [net_names [dict get $ext aliases] $ports]
+    set devices [rename_nets [dict get $ext devices] $names]
     set owners [owners $devices $parts]
 
     set project {}
@@ -1789,7 +1824,7 @@ proc query::check_block {mag ext parts node} {
         set instance [dict get $part instance]
         if {![dict exists $members $instance]} continue
         set indices [dict get $members $instance]
-        set local_ports [owner_ports $devices $owners $indices $instance $ports $aliases]
+        set local_ports [owner_ports $devices $indices $instance $ports $names]
         set local [in_frame [lmap index $indices {lindex $devices $index}] [dict get $part transform]]
         if {$instance eq ""} {
             set prefix "own devices"
@@ -1802,9 +1837,10 @@ proc query::check_block {mag ext parts node} {
         }
     }
 
+    # Magic's node tracing stops at the substrate, so a ring that reaches
+    # its port only through the substrate keeps a name of its own
     set judged [lmap index $project {lindex $devices $index}]
-    lappend failures {*}[check_rings $judged $ports [dict get $mag rects] [dict get $mag bbox] \
-        [list query::named_node $aliases $node]]
+    lappend failures {*}[check_rings $judged $ports [dict get $mag rects] [dict get $mag bbox] $node]
     lappend failures {*}[check_ties $devices $ports $project]
     return $failures
 }

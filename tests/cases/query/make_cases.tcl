@@ -49,7 +49,13 @@ proc write_mag {name layers lines labels} {
 }
 
 proc write_case {name args} {
-    global folder paint
+    lassign [draw_array {*}$args] lines labels
+    write_mag $name {psubdiff psubdiffcont xpolycontact ppolyres locali} $lines $labels
+}
+
+# Paints one array into paint and returns its extra lines and labels
+proc draw_array {args} {
+    global paint
     array unset paint
     array set option {-shift 0 -cut "" -right_dummy 1 -port 1 -garble 0 -ring_port VSS
         -float_dummy 0 -longer 0 -dummy_shift 0 -ring_right 1000}
@@ -129,7 +135,7 @@ proc write_case {name args} {
             lappend labels "port [incr number] nsew signal bidirectional"
         }
     }
-    write_mag $name {psubdiff psubdiffcont xpolycontact ppolyres locali} $lines $labels
+    return [list $lines $labels]
 }
 
 # One PMOS of w 0.42 um and l 0.15 um in an n-tap ring 0.8 um wide around
@@ -181,6 +187,68 @@ proc write_probe {name args} {
     write_mag $name {nwell pmos pdiff pdiffc nsubdiff nsubdiffcont poly polycont locali} {} $labels
 }
 
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+# Two instances of a query array part side by side, the second turned half
+# a turn, a kit inverter beside them and an array of the block's own paint
+# under them. The rings are strapped on locali and VSS is labelled on the
+# first part's ring. Own array ends are ports P1 to N2, like the real
+# blocks' arrays whose ends run to other devices. A part turned half a turn
+# about (2300, 108) covers the same box as one moved right by 1400 units.
+proc write_block {name args} {
+    global folder paint
+    array set option {-left query_array -right query_array -own_shift 0 -strap 1 -kit 1
+        -missing 0}
+    array set option $args
+
+    lassign [draw_array -shift $option(-own_shift)] - own_labels
+    set dy -1000
+    foreach layer [array names paint] {
+        set moved {}
+        foreach line $paint($layer) {
+            lassign $line - x1 y1 x2 y2
+            lappend moved "rect $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]"
+        }
+        set paint($layer) $moved
+    }
+    set labels {}
+    set number 0
+    foreach line $own_labels {
+        if {[lindex $line 0] eq "rlabel"} {
+            lassign $line - layer x1 y1 x2 y2 rotation label
+            if {$label eq "VSS"} continue
+            lappend labels "rlabel $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] 0 $label" \
+                "port [incr number] nsew signal bidirectional"
+        }
+    }
+
+    # straps between the rings and the VSS port
+    rect locali 500 -574 540 -318
+    if {$option(-strap)} {
+        rect locali 1058 0 1242 40
+    }
+    rect locali -182 -342 -158 -318
+    lappend labels "rlabel locali -182 -342 -158 -318 0 VSS" "port [incr number] nsew signal bidirectional"
+
+    set uses {}
+    foreach {cell instance transform box} [list \
+            $option(-left) left {1 0 0 0 1 0} {-182 -342 1082 450} \
+            $option(-right) right {-1 0 2300 0 -1 108} {-182 -342 1082 450}] {
+        lappend uses "use $cell $instance" "timestamp 1700000000" "transform $transform" "box $box"
+    }
+    if {$option(-kit)} {
+        lappend uses "use sky130_fd_sc_hd__inv_1 gate" "timestamp 1700000000" \
+            "transform 1 0 2700 0 1 0" "box -38 -48 314 592"
+    }
+    if {$option(-missing)} {
+        lappend uses "use query_nothing nothing" "timestamp 1700000000" \
+            "transform 1 0 3200 0 1 0" "box 0 0 100 100"
+    }
+    write_mag $name {psubdiff psubdiffcont xpolycontact ppolyres locali} $uses $labels
+}
+
 write_case query_array
 write_case query_array_shift1 -shift 1
 write_case query_array_shift2 -shift 2
@@ -197,3 +265,8 @@ write_case query_array_ring_over -ring_right 899
 write_probe query_probe
 write_probe query_probe_vss -port VSS
 write_probe query_probe_well_out -well_right 37
+write_block query_block
+write_block query_block_part_fault -right query_array_shift2
+write_block query_block_own_fault -own_shift 2
+write_block query_block_unstrapped -strap 0
+write_block query_block_missing -missing 1
