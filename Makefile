@@ -9,7 +9,7 @@ CONFIGS  := primitives readout pierce
 SOURCES  := $(wildcard layout/gavel/*.tcl) $(wildcard layout/cells/*.tcl) $(wildcard netlist/*.tcl)
 TABLES   := layout/cells/sweep.tcl layout/cells/parts.tcl
 
-.PHONY: all layouts netlists test check-layout signoff check sizing-report clean
+.PHONY: all layouts netlists test check-layout check-layout-primitives signoff check sizing-report clean
 
 all: layouts netlists
 
@@ -42,16 +42,23 @@ build/netlist/.done: $(SOURCES) netlist/netlister.tcl
 test: all
 	tclsh tests/run.tcl
 
-# Magic's messages go to build/query/check_layout.log, the verdicts to the console.
-# The readout blocks are checked as well when they have been drawn.
-check-layout: all
+# Magic's messages go to build/query/NAME.log, the verdicts to the console.
+# The argument is the list of blocks, empty for the primitives alone.
+define query
 	@mkdir -p build/query
-	@QUERY_CELLS=build/primitives.cells QUERY_MAG=build/mag \
-	    QUERY_BLOCKS=$$(test -f build/readout.cells && echo build/readout.cells) \
-	    $(MAGIC) layout/query/check_layout.tcl </dev/null >build/query/check_layout.log 2>&1; \
+	@QUERY_CELLS=build/primitives.cells QUERY_MAG=build/mag QUERY_BLOCKS=$(1) \
+	    $(MAGIC) layout/query/check_layout.tcl </dev/null >build/query/$@.log 2>&1; \
 	status=$$?; \
-	grep -E '^[^ ]+: (ok|FAIL)|^checked ' build/query/check_layout.log || tail -20 build/query/check_layout.log; \
+	grep -E '^[^ ]+: (ok|FAIL)|^checked ' build/query/$@.log || tail -20 build/query/$@.log; \
 	exit $$status
+endef
+
+# The readout blocks are checked as well when they have been drawn
+check-layout: all
+	$(call query,$$(test -f build/readout.cells && echo build/readout.cells))
+
+check-layout-primitives: all
+	$(call query,)
 
 # Every configuration runs even after one fails, so the whole picture is printed
 signoff: all

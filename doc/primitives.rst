@@ -267,7 +267,9 @@ kit's mismatch moves only the plates, which the ratio row holds.
 The layout query reads each built cell's .mag and the .ext that Magic
 extracts from it, and checks what LVS and DRC cannot see. ``make
 check-layout`` runs it on every cell listed in build/primitives.cells and
-exits non-zero on any failure. A file that is missing, cut short or holds a
+every block listed in build/readout.cells (section 6.1), and exits non-zero
+on any failure. ``make check-layout-primitives`` runs it on the primitives
+alone. A file that is missing, cut short or holds a
 line the query does not understand fails the cell.
 
 The kind of a port comes from its label. VSS is the ground port and VDD the
@@ -344,3 +346,86 @@ The query does not prove the following.
   outline. MIM capacitors are not checked against any ring, and a notch
   in a closed ring counts as inside it.
 * A dummy's body is checked only through its ring.
+
+6.1 Blocks
+----------
+
+A readout block holds its parts as instances, its resistor arrays painted
+in by gavel::place_flat, its own devices and, in some blocks, kit standard
+cells. The query flattens a copy of the block in Magic, keeping every label
+of an instance under the name INSTANCE.NAME, and extracts the copy. Each
+device of the extraction is given to the instance whose device paint
+(channel, resistor body or capacitor plate) holds the device's position,
+at any depth, or to the block when no instance holds it. A device held by
+two instances fails the block. A use line that Magic cannot resolve to a
+.mag beside the block or in the kit's libraries fails the block, and so
+does an arrayed instance or a transform other than a quarter turn or a
+mirror.
+
+The checks are split between the owners of the devices and the whole block
+as given in the table below.
+
+==========================  ============================================
+scope                       checks
+==========================  ============================================
+each instance               size, centroid and dummy, on the instance's
+                            own devices with positions moved back into
+                            the instance's frame
+the block's own devices     size, centroid and dummy, on the devices no
+                            instance holds, flattened arrays included
+every device of the block   ring and tie, against the block's VSS and VDD
+the block                   ports
+==========================  ============================================
+
+The ports of one owner are the block's ports, every net that the owner
+shares with a device of another owner, and every net that carries a label
+of the instance. Nets are named by the block's port where they carry one,
+because Magic may name a node after a plain label and give the port only
+as an equivalent. The node of a ring comes from Magic's own tracing, which
+does not pass through the substrate, so a ring that reaches its rail only
+through the substrate keeps a name of its own and fails. Devices of kit
+standard cells (cells named sky130_fd_sc_*) are in no size, centroid,
+dummy, ring or tie check, because they are the foundry's drawing and carry
+no guard ring of their own. Their nets still count when the ports and
+floating nodes of the other devices are found.
+
+The run ``make check-layout`` on the blocks that ``make`` draws gave the
+results in the table below.
+
+========  ======  ============================================================
+block     result  failures
+========  ======  ============================================================
+detector  ok
+vco       FAIL    size, centroid and dummy among the block's own NMOS bias
+                  devices (enable switch, offset device and two-finger input
+                  device), which share a drain net and so form a set
+vco       FAIL    ring: the p-tap ring of the degeneration resistor array has
+                  no drawn path to VSS (node a_n2178_n11562#), so it and the
+                  end dummies strapped to it reach VSS only through the
+                  substrate, around all 34 resistors
+vco       FAIL    ring: the n-wells of the five abutting stages merge into
+                  one well, as do those of the two buffers, and each passes
+                  its own stage's n-tap ring by far more than 0.18 um, around
+                  all 14 PMOS devices of the stages and buffers
+========  ======  ============================================================
+
+The first vco failure is a set that the query finds from the circuit and
+that was not meant to match, like the tail device of the list below. The
+other two are faults of the drawing, which LVS does not see because the
+kit's extraction joins every p-tap through the substrate. The block is
+left as drawn, and the test query_readout_blocks is listed in
+tests/misses.txt until it passes.
+
+On blocks, the query does not prove the following beyond the list above.
+
+* The block's own devices form one owner. Own devices that share a net
+  are joined into a set as in a primitive, and two flattened resistor
+  arrays of one size in one block would be joined as well.
+* A net that carries an instance's label is a port of that instance's
+  owner, so a part's port that the block leaves open is not seen as open.
+  LVS sees it.
+* Taps and n-wells of kit standard cells are drawn paint, so they count in
+  the ring and n-well checks of the devices around them.
+* The n-well rule is kept per ring, so parts that abut and merge their
+  wells fail it, as the vco does.
+

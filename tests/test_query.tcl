@@ -685,7 +685,7 @@ test query_ring_well {
 # Driver in Magic
 # ------------------------------------------------------------------------------
 
-proc run_query_driver {cells {folder ""}} {
+proc run_query_driver {cells {folder ""} {blocks ""}} {
     global root
     set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
         $root/layout/query/check_layout.tcl]
@@ -695,8 +695,9 @@ proc run_query_driver {cells {folder ""}} {
     set saved [array get ::env QUERY_*]
     set ::env(QUERY_CELLS) $cells
     set ::env(QUERY_MAG) $folder
+    set ::env(QUERY_BLOCKS) $blocks
     set code [catch {exec {*}$magic </dev/null 2>@1} output]
-    unset ::env(QUERY_CELLS) ::env(QUERY_MAG)
+    unset ::env(QUERY_CELLS) ::env(QUERY_MAG) ::env(QUERY_BLOCKS)
     array set ::env $saved
     set lines {}
     foreach line [split $output \n] {
@@ -767,4 +768,203 @@ test query_driver_pass_and_empty {
     check {$code != 0 && [string match "*missing or unreadable*" $lines]} "$code $lines"
     lassign [run_query_driver [query_cell_list test_good.cells {query_array}] $root/tests/cases/none] code lines
     check {$code != 0 && [string match "*not a folder*" $lines]} "$code $lines"
+}
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+set block_text [join {
+    magic "tech sky130A" "magscale 1 2"
+    "<< ppolyres >>" "rect 0 0 10 10"
+    "use part left" "timestamp 1" "transform 1 0 100 0 1 0" "box 0 0 10 10"
+    "use part right $PDKPATH/libs.ref" "transform -1 0 300 0 -1 20"
+    "<< end >>"} \n]
+
+test query_mag_uses {
+    set mag [query::parse_mag $block_text 1]
+    check {[llength [dict get $mag uses]] == 2}
+    lassign [dict get $mag uses] left right
+    check {[dict get $left cell] eq "part" && [dict get $left instance] eq "left" && [dict get $left path] eq ""}
+    check {[dict get $left transform] eq {1 0 100 0 1 0}}
+    check {[dict get $right path] eq {$PDKPATH/libs.ref} && [dict get $right transform] eq {-1 0 300 0 -1 20}}
+    # lambda units double the offsets
+    set lambda [query::parse_mag [string map {"magscale 1 2\n" ""} $block_text] 1]
+    check {[dict get [lindex [dict get $lambda uses] 1] transform] eq {-1 0 600 0 -1 40}}
+    must_fail {query::parse_mag $block_text} "*line 6: cell is not flat*"
+    must_fail {query::parse_mag [string map {"transform 1 0 100 0 1 0" "transform 1 0 100 0 1"} $block_text] 1} "*garbled*"
+    must_fail {query::parse_mag [string map {"transform 1 0 100 0 1 0" "transform 1 0 x 0 1 0"} $block_text] 1} "*'x' is not an integer*"
+    must_fail {query::parse_mag [string map {"transform 1 0 100 0 1 0" "transform 2 0 100 0 2 0"} $block_text] 1} "*quarter turn*"
+    must_fail {query::parse_mag [string map {"transform 1 0 100 0 1 0" "transform 1 1 100 0 1 0"} $block_text] 1} "*quarter turn*"
+    must_fail {query::parse_mag [string map {"transform 1 0 100 0 1 0\n" ""} $block_text] 1} "*instance left has no transform*"
+    must_fail {query::parse_mag [string map {"use part left" "use part"} $block_text] 1} "*garbled*"
+    must_fail {query::parse_mag [string map {"box 0 0 10 10" "array 0 1 10 0 1 10"} $block_text] 1} "*arrayed instances*"
+    must_fail {query::parse_mag [string map {"use part left\n" ""} $block_text] 1} "*garbled*"
+}
+
+# Hand values: a half turn about (150, 10), then a quarter turn
+test query_transforms {
+    set half {-1 0 300 0 -1 20}
+    check {[query::move_rect $half 0 0 10 4] eq {290 16 300 20}}
+    check {[query::move_rect [query::invert $half] 290 16 300 20] eq {0 0 10 4}}
+    set quarter {0 -1 50 1 0 0}
+    check {[query::move_point $quarter 10 4] eq {46 10}}
+    check {[query::move_point [query::invert $quarter] 46 10] eq {10 4}}
+    set both [query::compose $half $quarter]
+    check {[query::move_point $both 10 4] eq [query::move_point $half {*}[query::move_point $quarter 10 4]]}
+    check {[query::move_point [query::compose $quarter $half] 10 4] eq [query::move_point $quarter {*}[query::move_point $half 10 4]]}
+}
+
+# Parts of one parsed cell each, read by name
+proc fixture_mag {cells cell path} {
+    if {![dict exists $cells $cell]} {
+        error "no .mag for the instance cell $cell"
+    }
+    return [dict get $cells $cell]
+}
+
+proc fixture_part {rects {uses {}}} {
+    return [dict create rects $rects labels {} bbox [query::bbox $rects] uses $uses]
+}
+
+test query_part_areas {
+    set cells [dict create \
+        part [fixture_part {{ppolyres 0 0 10 4} {locali 0 0 50 50}}] \
+        sky130_fd_sc_hd__inv_1 [fixture_part {{scnmos 0 0 2 2}}] \
+        holder [fixture_part {{pmos 20 0 22 2}} [list [dict create cell sky130_fd_sc_hd__inv_1 \
+            instance gate path "" transform {1 0 5 0 1 5}]]]]
+    set uses [list [dict create cell part instance a path "" transform {1 0 100 0 1 0}] \
+        [dict create cell holder instance h path "" transform {-1 0 0 0 1 0}]]
+    set parts [query::part_areas $uses [list fixture_mag $cells]]
+    check {[dict get [lindex $parts 0] areas] eq {{0 100 0 110 4}}}
+    check {[dict get [lindex $parts 1] areas] eq {{0 -22 0 -20 2} {1 -7 5 -5 7}}}
+    must_fail {query::part_areas [list [dict create cell none instance n path "" transform {1 0 0 0 1 0}]] \
+        [list fixture_mag $cells]} "*no .mag for the instance cell none*"
+    dict set cells loop [fixture_part {} [list [dict create cell loop instance l path "" transform {1 0 0 0 1 0}]]]
+    must_fail {query::part_areas [list [dict create cell loop instance l path "" transform {1 0 0 0 1 0}]] \
+        [list fixture_mag $cells]} "*loop holds itself*"
+}
+
+test query_owners {
+    set parts [list [dict create instance a areas {{0 0 0 10 10}}] [dict create instance k areas {{1 20 0 30 10}}]]
+    set devices [devices_of {} [list [ext_res 0 A B] [ext_res 9 A B] [ext_res 10 A B] [ext_res 25 A B]]]
+    check {[query::owners $devices $parts] eq {{a 0} {a 0} {{} 0} {k 1}}}
+    lappend parts [dict create instance b areas {{0 5 0 12 10}}]
+    must_fail {query::owners $devices $parts} "*lies in the instances a and b*"
+}
+
+# A net takes the name of a port it carries, whichever label Magic chose
+test query_net_names {
+    set aliases {VSS gate.VNB left.VSS gate.VNB X.OUT Y.IN}
+    set names [query::net_names $aliases {VSS A}]
+    check {[dict get $names gate.VNB] eq "VSS" && [dict get $names left.VSS] eq "VSS"}
+    check {[dict get $names X.OUT] eq "Y.IN" && [query::net_of $names Q] eq "Q"}
+    set names [query::net_names {gate.VNB VSS left.VSS VSS} {VSS A}]
+    check {[dict get $names gate.VNB] eq "VSS"}
+    set names [query::net_names {B A C B} {B}]
+    check {[dict get $names A] eq "B" && [dict get $names C] eq "B"}
+    set devices [query::rename_nets [devices_of {} [list [ext_fet n 0 G gate.VNB D -body gate.VNB]]] \
+        [query::net_names $aliases {VSS}]]
+    check {[dict get [lindex $devices 0] body] eq "VSS" && [dict get [lindex $devices 0] terminals] eq {VSS D}}
+}
+
+test query_owner_ports {
+    set devices [devices_of {} [list [ext_res 0 a.P1 m] [ext_res 10 m n] [ext_res 20 n VSS] [ext_fet n 40 n VSS VSS]]]
+    set names {a.P1 a.P1 a.X n}
+    check {[lsort [query::owner_ports $devices {0 1 2} a {VSS} $names]] eq {VSS a.P1 n}}
+    check {[lsort [query::owner_ports $devices {3} "" {VSS} $names]] eq {VSS n}}
+}
+
+# Two arrays of one part read alike: a set of their own each, none across
+test query_block_owners_apart {
+    set lines [array_records]
+    foreach {x end1 end2} {0 VSS VSS 166 bP1 bm1 332 bP2 bm2 498 bN2 bm2 664 bN1 bm1 830 VSS VSS} {
+        lappend lines [ext_res [expr {$x + 2000}] $end1 $end2]
+    }
+    set ports [concat $array_ports bP1 bN1 bP2 bN2]
+    set devices [devices_of $ports $lines]
+    check {[llength [query::check_centroids $devices $ports]] == 2}
+    set parts [list [dict create instance a cell part transform {1 0 0 0 1 0} areas {{0 -10 -10 1000 1000}}] \
+        [dict create instance b cell part transform {1 0 2000 0 1 0} areas {{0 1990 -10 3000 1000}}]]
+    set ext [dict create ports [dict create {*}[concat {*}[lmap port $ports {list $port {0 0 10 10}}]]] \
+        devices $devices aliases {}]
+    set mag [dict create rects {} labels [lmap port $ports {dict create name $port layer m1 box {0 0 10 10} port 1}] bbox {0 0 1 1}]
+    set faults [query::check_block $mag $ext $parts {fixed_node VSS}]
+    check {[lsearch -all -inline $faults *centroid*] eq ""} $faults
+    check {[lsearch -all -inline $faults *size*] eq ""} $faults
+    # the second part one unit off on stripe 4 fails alone, in its own frame
+    set moved [lindex $devices 10]
+    dict incr moved x 2
+    lset devices 10 $moved
+    dict set ext devices $devices
+    set faults [query::check_block $mag $ext $parts {fixed_node VSS}]
+    set centroid [lsearch -all -inline $faults *centroid*]
+    check {[llength $centroid] == 1 && [string match "part b (part): centroid: *dx=-5.00 nm*" [lindex $centroid 0]]} $faults
+}
+
+# Kit devices take part in no check; a dummy of the kit is no tie fault
+test query_block_kit {
+    set devices [devices_of {A VDD VSS} [list [ext_fet n 0 VDD VSS VSS] [ext_fet n 100 X X X]]]
+    check {[llength [query::check_ties $devices {A VDD VSS}]] == 2}
+    check {[query::check_ties $devices {A VDD VSS} {}] eq ""}
+    check {[llength [query::check_ties $devices {A VDD VSS} {1}]] == 1}
+    set parts [list [dict create instance k cell sky130_fd_sc_hd__inv_1 transform {1 0 0 0 1 0} \
+        areas {{1 -10 -10 200 200}}]]
+    set ext [dict create ports {A {0 0 1 1} VDD {0 0 1 1} VSS {0 0 1 1}} devices $devices aliases {}]
+    set mag [dict create rects {} labels [lmap port {A VDD VSS} {dict create name $port layer m1 box {0 0 1 1} port 1}] bbox {0 0 1 1}]
+    check {[query::check_block $mag $ext $parts {fixed_node VSS}] eq ""}
+    set parts [list [dict create instance k cell part transform {1 0 0 0 1 0} areas {{0 -10 -10 200 200}}]]
+    check {[llength [query::check_block $mag $ext $parts {fixed_node VSS}]] > 0}
+}
+
+# Two arrays of one part, the second turned half a turn, a kit inverter
+# without a ring and an array of the block's own paint. A flat cell passes
+# as a block of no instances.
+test query_driver_blocks {
+    set blocks {query_block query_block_part_fault query_block_own_shift1 query_block_own_fault
+        query_block_unstrapped query_block_missing query_probe}
+    lassign [run_query_driver [query_cell_list test_parts.cells {query_array query_array_shift2}] "" \
+        [query_cell_list test_blocks.cells $blocks]] code lines
+    check {$code != 0}
+    check {[llength $lines] == 9} $lines
+    foreach line $lines pattern {
+        "query_array: ok"
+        "query_array_shift2: FAIL centroid: *dx=-5.00 nm*"
+        "query_block: ok"
+        "query_block_part_fault: FAIL part right (query_array_shift2): centroid:\
+            sky130_fd_pr__res_high_po_0p35 l=0.84: R(right.N2,right.P2) is off R(right.N1,right.P1)\
+            by dx=-5.00 nm, dy=0.00 nm"
+        "query_block_own_shift1: ok"
+        "query_block_own_fault: FAIL own devices: centroid: sky130_fd_pr__res_high_po_0p35 l=0.84:\
+            R(N2,P2) is off R(N1,P1) by dx=-5.00 nm, dy=0.00 nm"
+        "query_block_unstrapped: FAIL ring: p-tap ring node right.VSS is not a port, around\
+            sky130_fd_pr__res_high_po_0p35 at (11.15, -0.3) um and 5 more"
+        "query_block_missing: FAIL no .mag for the instance cell query_nothing"
+        "query_probe: ok"
+    } {
+        check {[string match $pattern $line]} $line
+    }
+    check {![llength [glob -nocomplain $root/tests/cases/query/*.ext $root/tests/cases/query/*__flat*]]}
+}
+
+test query_driver_blocks_empty {
+    lassign [run_query_driver [query_cell_list test_good.cells {query_array}] "" \
+        [query_cell_list test_no_blocks.cells {}]] code lines
+    check {$code != 0 && [string match "*lists no cells*" $lines]} "$code $lines"
+    lassign [run_query_driver [query_cell_list test_good.cells {query_array}] "" \
+        $root/build/query/test_absent.cells] code lines
+    check {$code != 0 && [string match "*missing or unreadable*" $lines]} "$code $lines"
+}
+
+# The readout blocks as make draws them
+test query_readout_blocks {
+    set list $root/build/readout.cells
+    check {[file isfile $list]} "$list is missing, run make first"
+    lassign [run_query_driver [query_cell_list test_readout_parts.cells {gavel_resistor_array_w0p35_l20_s8_n4_d1}] \
+        $root/build/mag $list] code lines
+    check {[llength $lines] > 1} $lines
+    foreach line $lines {
+        check {[string match "*: ok" $line]} $line
+    }
+    check {$code == 0} $lines
 }

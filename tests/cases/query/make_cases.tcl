@@ -267,6 +267,7 @@ write_probe query_probe_vss -port VSS
 write_probe query_probe_well_out -well_right 37
 write_block query_block
 write_block query_block_part_fault -right query_array_shift2
+write_block query_block_own_shift1 -own_shift 1
 write_block query_block_own_fault -own_shift 2
 write_block query_block_unstrapped -strap 0
 write_block query_block_missing -missing 1

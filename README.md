@@ -76,6 +76,18 @@ and allows a dummy the largest step of its row, which is wider than the
 common step in the cascode mirrors. The full list of what it proves and
 does not prove is in Primitive characterisation, section 6.
 
+`make check-layout` runs the query on the readout blocks of
+build/readout.cells as well, and `make check-layout-primitives` on the
+primitives alone. A block is flattened into a scratch cell and extracted,
+and each device is given to the instance whose device paint holds it, or
+to the block itself. Matched sets, sizes, centroids and dummies are found
+among the devices of one instance at a time, in the instance's own frame,
+and among the block's own devices, so identical parts side by side never
+form a set. Rings and dummy ties are checked on every device against the
+block's own VSS and VDD, so a ring that reaches its rail only through the
+substrate fails. Devices of kit standard cells (sky130_fd_sc_*) take part
+in none of these checks, because they are the foundry's drawing.
+
 The hand sizing of the readout loop is sizing/loop.tcl, run as
 `tclsh sizing/loop.tcl` with `-name value` options or `-file FILE`.
 
