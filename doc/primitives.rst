@@ -354,9 +354,10 @@ A readout block holds its parts as instances, its resistor arrays painted
 in by gavel::place_flat, its own devices and, in some blocks, kit standard
 cells. The query flattens a copy of the block in Magic, keeping every label
 of an instance under the name INSTANCE.NAME, and extracts the copy. Each
-device of the extraction is given to the instance whose device paint
-(channel, resistor body or capacitor plate) holds the device's position,
-at any depth, or to the block when no instance holds it. A device held by
+device of the extraction is given to the instance, at any depth, whose own
+device paint (channel, resistor body or capacitor plate) holds the device's
+position, or to the block when no instance holds it. An instance inside an
+instance is an owner of its own, named OUTER.INNER. A device held by
 two instances fails the block. A use line that Magic cannot resolve to a
 .mag beside the block or in the kit's libraries fails the block, and so
 does an arrayed instance or a transform other than a quarter turn or a

@@ -836,8 +836,11 @@ test query_part_areas {
     set uses [list [dict create cell part instance a path "" transform {1 0 100 0 1 0}] \
         [dict create cell holder instance h path "" transform {-1 0 0 0 1 0}]]
     set parts [query::part_areas $uses [list fixture_mag $cells]]
+    check {[lmap part $parts {dict get $part instance}] eq {a h h.gate}}
     check {[dict get [lindex $parts 0] areas] eq {{0 100 0 110 4}}}
-    check {[dict get [lindex $parts 1] areas] eq {{0 -22 0 -20 2} {1 -7 5 -5 7}}}
+    check {[dict get [lindex $parts 1] areas] eq {{0 -22 0 -20 2}}}
+    check {[dict get [lindex $parts 2] areas] eq {{1 -7 5 -5 7}}}
+    check {[dict get [lindex $parts 2] transform] eq {-1 0 -5 0 1 5}}
     must_fail {query::part_areas [list [dict create cell none instance n path "" transform {1 0 0 0 1 0}]] \
         [list fixture_mag $cells]} "*no .mag for the instance cell none*"
     dict set cells loop [fixture_part {} [list [dict create cell loop instance l path "" transform {1 0 0 0 1 0}]]]
@@ -918,18 +921,20 @@ test query_block_kit {
 }
 
 # Two arrays of one part, the second turned half a turn, a kit inverter
-# without a ring and an array of the block's own paint. A flat cell passes
-# as a block of no instances.
+# without a ring and an array of the block's own paint. The nested case
+# holds the whole block as an instance and is checked first. A flat cell
+# passes as a block of no instances.
 test query_driver_blocks {
-    set blocks {query_block query_block_part_fault query_block_own_shift1 query_block_own_fault
-        query_block_unstrapped query_block_missing query_probe}
+    set blocks {query_block_nested query_block query_block_part_fault query_block_own_shift1
+        query_block_own_fault query_block_unstrapped query_block_missing query_probe}
     lassign [run_query_driver [query_cell_list test_parts.cells {query_array query_array_shift2}] "" \
         [query_cell_list test_blocks.cells $blocks]] code lines
     check {$code != 0}
-    check {[llength $lines] == 9} $lines
+    check {[llength $lines] == 10} $lines
     foreach line $lines pattern {
         "query_array: ok"
         "query_array_shift2: FAIL centroid: *dx=-5.00 nm*"
+        "query_block_nested: ok"
         "query_block: ok"
         "query_block_part_fault: FAIL part right (query_array_shift2): centroid:\
             sky130_fd_pr__res_high_po_0p35 l=0.84: R(right.N2,right.P2) is off R(right.N1,right.P1)\

@@ -60,13 +60,11 @@ proc child_mag {folder cell path} {
 }
 
 # A block is flattened into a scratch cell, with every label of its
-# instances kept under the instance name, and extracted flat
+# instances kept under the instance name, and extracted flat. A block may
+# already be in memory as an instance of another block.
 proc check_block {cell folder scratch} {
     set path $folder/$cell.mag
     set mag [query::read_mag $path 1]
-    if {$cell in [magic::cellname list allcells]} {
-        error "$cell is listed twice"
-    }
     set parts [query::part_areas [dict get $mag uses] [list child_mag $folder]]
     magic::load [file rootname $path] -silent
     if {[magic::cellname list self] ne $cell} {
@@ -111,6 +109,11 @@ proc main {} {
     set blocks {}
     if {[info exists ::env(QUERY_BLOCKS)] && $::env(QUERY_BLOCKS) ne ""} {
         set blocks [cell_list $::env(QUERY_BLOCKS)]
+    }
+    foreach cell [concat $cells $blocks] {
+        if {[incr listed($cell)] == 2} {
+            error "$cell is listed twice"
+        }
     }
 
     set scratch $root/build/query/run[pid]

@@ -1624,40 +1624,35 @@ proc query::invert {transform} {
     return [list $a $d [expr {-($a * $c + $d * $f)}] $b $e [expr {-($b * $c + $e * $f)}]]
 }
 
-# Device areas of every instance of a block, in the block's units. Reader
-# is a command prefix taking a cell name and the path of its use line and
-# returning the cell's parsed .mag. Returns a list of dicts: instance, cell,
-# transform and areas {kit x1 y1 x2 y2}, kit being 1 for the paint of a kit
-# standard cell at any depth.
-proc query::part_areas {uses reader} {
+# Device areas of every instance of a block, nested ones included, in the
+# block's units. Reader is a command prefix taking a cell name and the path
+# of its use line and returning the cell's parsed .mag. Returns a list of
+# dicts: instance (its path, as INSTANCE.INNER), cell, transform and areas
+# {kit x1 y1 x2 y2} of the cell's own paint, kit being 1 within a kit
+# standard cell.
+proc query::part_areas {uses reader {prefix ""} {outer {1 0 0 0 1 0}} {kit 0} {above {}}} {
     set result {}
     foreach use $uses {
-        set areas [instance_areas [dict get $use cell] [dict get $use path] \
-            [dict get $use transform] 0 $reader {}]
-        lappend result [dict create instance [dict get $use instance] cell [dict get $use cell] \
-            transform [dict get $use transform] areas $areas]
+        set cell [dict get $use cell]
+        if {$cell in $above} {
+            error "$cell holds itself"
+        }
+        set instance $prefix[dict get $use instance]
+        set transform [compose $outer [dict get $use transform]]
+        set in_kit [expr {$kit || [kit_cell $cell]}]
+        set mag [{*}$reader $cell [dict get $use path]]
+        set areas {}
+        foreach rect [dict get $mag rects] {
+            lassign $rect layer x1 y1 x2 y2
+            if {[device_layer $layer]} {
+                lappend areas [list $in_kit {*}[move_rect $transform $x1 $y1 $x2 $y2]]
+            }
+        }
+        lappend result [dict create instance $instance cell $cell transform $transform areas $areas]
+        lappend result {*}[part_areas [dict get $mag uses] $reader $instance. $transform $in_kit \
+            [concat $above $cell]]
     }
     return $result
-}
-
-proc query::instance_areas {cell path transform kit reader above} {
-    if {$cell in $above} {
-        error "$cell holds itself"
-    }
-    set kit [expr {$kit || [kit_cell $cell]}]
-    set mag [{*}$reader $cell $path]
-    set areas {}
-    foreach rect [dict get $mag rects] {
-        lassign $rect layer x1 y1 x2 y2
-        if {[device_layer $layer]} {
-            lappend areas [list $kit {*}[move_rect $transform $x1 $y1 $x2 $y2]]
-        }
-    }
-    foreach use [dict get $mag uses] {
-        lappend areas {*}[instance_areas [dict get $use cell] [dict get $use path] \
-            [compose $transform [dict get $use transform]] $kit $reader [concat $above $cell]]
-    }
-    return $areas
 }
 
 # Owner of each device: a list of {instance kit}, instance "" for the

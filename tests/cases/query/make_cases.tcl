@@ -249,6 +249,18 @@ proc write_block {name args} {
     write_mag $name {psubdiff psubdiffcont xpolycontact ppolyres locali} $uses $labels
 }
 
+# A block that holds a whole block case as its one instance, with VSS on
+# a pad of its own over the inner block's pad
+proc write_nested {name inner} {
+    global paint
+    array unset paint
+    rect locali -182 -342 -158 -318
+    set uses [list "use $inner inner" "timestamp 1700000000" "transform 1 0 0 0 1 0" \
+        "box -182 -1342 2482 592"]
+    write_mag $name locali $uses [list "rlabel locali -182 -342 -158 -318 0 VSS" \
+        "port 1 nsew signal bidirectional"]
+}
+
 write_case query_array
 write_case query_array_shift1 -shift 1
 write_case query_array_shift2 -shift 2
@@ -271,3 +283,4 @@ write_block query_block_own_shift1 -own_shift 1
 write_block query_block_own_fault -own_shift 2
 write_block query_block_unstrapped -strap 0
 write_block query_block_missing -missing 1
+write_nested query_block_nested query_block

@@ -37,3 +37,4 @@ below.
 | query_block_own_fault | own array stripe 4 moved by two grid steps | centroid in own devices |
 | query_block_unstrapped | right instance's ring not strapped to VSS | ring |
 | query_block_missing | instance of a cell with no .mag | no .mag |
+| query_block_nested | query_block as the one instance, VSS on a pad of its own | ok |
