@@ -876,6 +876,9 @@ test query_owner_ports {
     set names {a.P1 a.P1 a.X n}
     check {[lsort [query::owner_ports $devices {0 1 2} a {VSS} $names]] eq {VSS a.P1 n}}
     check {[lsort [query::owner_ports $devices {3} "" {VSS} $names]] eq {VSS n}}
+    # an instance name is a prefix, never a pattern
+    check {[lsort [query::owner_ports $devices {0 1 2} {[a]} {VSS} $names]] eq {VSS n}}
+    check {[lsort [query::owner_ports $devices {0 1 2} a* {VSS} $names]] eq {VSS n}}
 }
 
 # Two arrays of one part read alike: a set of their own each, none across

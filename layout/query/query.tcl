@@ -1761,13 +1761,15 @@ proc query::owner_ports {devices indices instance ports names} {
         incr index
     }
     if {$instance ne ""} {
+        set length [string length $instance.]
         dict for {name net} $names {
-            if {[string match $instance.* $name] && [dict exists $own_nets $net] && $net ni $result} {
+            if {[string equal -length $length $instance. $name] && [dict exists $own_nets $net]
+                    && $net ni $result} {
                 lappend result $net
             }
         }
         foreach net [dict keys $own_nets] {
-            if {[string match $instance.* $net] && $net ni $result} {
+            if {[string equal -length $length $instance. $net] && $net ni $result} {
                 lappend result $net
             }
         }
