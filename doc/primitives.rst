@@ -411,11 +411,11 @@ vco       FAIL    ring: the n-wells of the five abutting stages merge into
 ========  ======  ============================================================
 
 The first vco failure is a set that the query finds from the circuit and
-that was not meant to match, like the tail device of the list below. The
-other two are faults of the drawing, which LVS does not see because the
-kit's extraction joins every p-tap through the substrate. The block is
-left as drawn, and the test query_readout_blocks is listed in
-tests/misses.txt until it passes.
+that was not meant to match, as with a tail device on the source of a pair
+in section 6. The other two lie in the drawing itself and pass LVS and DRC,
+because the kit's extraction joins every p-tap through the substrate and a
+merged n-well breaks no kit rule. The block is left as drawn, and the test
+query_readout_blocks is listed in tests/misses.txt until it passes.
 
 On blocks, the query does not prove the following beyond the list above.
 
