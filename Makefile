@@ -73,7 +73,7 @@ signoff: all
 check: all
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory check-layout || status=1; \
+	$(MAKE) --no-print-directory check-layout-primitives || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

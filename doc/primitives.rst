@@ -269,7 +269,7 @@ extracts from it, and checks what LVS and DRC cannot see. ``make
 check-layout`` runs it on every cell listed in build/primitives.cells and
 every block listed in build/readout.cells (section 6.1), and exits non-zero
 on any failure. ``make check-layout-primitives`` runs it on the primitives
-alone. A file that is missing, cut short or holds a
+alone, and ``make check`` runs that target. A file that is missing, cut short or holds a
 line the query does not understand fails the cell.
 
 The kind of a port comes from its label. VSS is the ground port and VDD the
@@ -321,7 +321,7 @@ resistor's body with both heads. The outline may touch the ring's inner
 edge. The n-well limit is measured as a square grow of the ring's outer
 edge.
 
-``make check-layout`` passed on all 27 cells of the sweep, and ``tclsh
+``make check-layout-primitives`` passed on all 27 cells of the sweep, and ``tclsh
 tests/run.tcl`` passed the query's tests, which run the cases of
 tests/cases/query through Magic.
 
@@ -390,32 +390,33 @@ dummy, ring or tie check, because they are the foundry's drawing and carry
 no guard ring of their own. Their nets still count when the ports and
 floating nodes of the other devices are found.
 
-The run ``make check-layout`` on the blocks that ``make`` draws gave the
-results in the table below.
+``make check`` runs the query on the primitives as a gate
+(``make check-layout-primitives``), and on each block as the test
+query_block_NAME of tests/test_query.tcl. ``make check-layout`` on the
+three blocks that ``make`` draws gave the results in the table below.
 
-========  ======  ============================================================
-block     result  failures
-========  ======  ============================================================
-detector  ok
-vco       FAIL    size, centroid and dummy among the block's own NMOS bias
-                  devices (enable switch, offset device and two-finger input
-                  device), which share a drain net and so form a set
-vco       FAIL    ring: the p-tap ring of the degeneration resistor array has
-                  no drawn path to VSS (node a_n2178_n11562#), so it and the
-                  end dummies strapped to it reach VSS only through the
-                  substrate, around all 34 resistors
-vco       FAIL    ring: the n-wells of the five abutting stages merge into
-                  one well, as do those of the two buffers, and each passes
-                  its own stage's n-tap ring by far more than 0.18 um, around
-                  all 14 PMOS devices of the stages and buffers
-========  ======  ============================================================
+===========  ======  ============================================================
+block        result  failures
+===========  ======  ============================================================
+detector     ok
+vco          FAIL    size, centroid and dummy among the block's own NMOS bias
+                     devices (enable switch, offset device and two-finger input
+                     device), which share a drain net and so form a set
+vco          FAIL    ring: the n-wells of the five abutting stages merge into
+                     one well, as do those of the two buffers, and each passes
+                     its own stage's n-tap ring by far more than 0.18 um, around
+                     all 14 PMOS devices of the stages and buffers
+charge_pump  FAIL    size, centroid and dummy among the block's own switches,
+                     bias devices and sink, which share nets and so form sets
+===========  ======  ============================================================
 
-The first vco failure is a set that the query finds from the circuit and
-that was not meant to match, as with a tail device on the source of a pair
-in section 6. The other two lie in the drawing itself and pass LVS and DRC,
-because the kit's extraction joins every p-tap through the substrate and a
-merged n-well breaks no kit rule. The block is left as drawn, and the test
-query_readout_blocks is listed in tests/misses.txt until it passes.
+The set failures come from sets that the query finds from the circuit and
+that were not meant to match, as with a tail device on the source of a pair
+in section 6. The merged n-wells lie in the drawing and break no kit rule.
+An earlier run also found that the VCO's resistor array reached VSS only
+through the substrate, and the VCO now ties that ring to VSS in metal. The
+tests query_block_vco and query_block_charge_pump are listed in
+tests/misses.txt until they pass, and query_block_detector gates CI.
 
 On blocks, the query does not prove the following beyond the list above.
 

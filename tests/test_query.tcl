@@ -965,14 +965,26 @@ test query_driver_blocks_empty {
 }
 
 # The readout blocks as make draws them
-test query_readout_blocks {
-    set list $root/build/readout.cells
-    check {[file isfile $list]} "$list is missing, run make first"
+# One test a readout block, so that each block's verdict stands on its own
+proc query_one_block {block} {
+    global root
+    set list [query_cell_list test_block_$block.cells [list $block]]
     lassign [run_query_driver [query_cell_list test_readout_parts.cells {gavel_resistor_array_w0p35_l20_s8_n4_d1}] \
         $root/build/mag $list] code lines
-    check {[llength $lines] > 1} $lines
-    foreach line $lines {
-        check {[string match "*: ok" $line]} $line
-    }
+    set verdict [lsearch -inline -glob $lines "$block: *"]
+    check {$verdict eq "$block: ok"} $lines
     check {$code == 0} $lines
+}
+
+test query_readout_block_list {
+    check {[file isfile $root/build/readout.cells]} "build/readout.cells is missing, run make first"
+}
+
+if {[file isfile $root/build/readout.cells]} {
+    set handle [open $root/build/readout.cells]
+    set readout_blocks [string trim [read $handle]]
+    close $handle
+    foreach block [split $readout_blocks \n] {
+        test query_block_$block [list query_one_block $block]
+    }
 }

@@ -20,9 +20,10 @@ and test it:
     make check
 
 `make` draws every layout into build/ (Magic .mag and GDS) and writes the
-schematic netlists. `make check` runs the project's own tests, the layout
-query (`make check-layout`) and then `signoff run` on every configuration in
-signoff/. Only a run whose last line
+schematic netlists. `make check` runs the project's own tests (the layout
+query on each readout block among them), the layout query on the primitives
+(`make check-layout-primitives`) and then `signoff run` on every
+configuration in signoff/. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which holds every figure not yet met and
 every part not yet built.
