@@ -103,3 +103,13 @@ test netlister_sweep {
     source $root/layout/cells/sweep.tcl
     check {[llength [split [string trim $output] \n]] == [llength $sweep] / 2}
 }
+
+# Hand count: four 27.24 um units on T1 B1 and one 11.03 um unit on T2 B2,
+# with no dummies and no VSS port
+test mim_bank_netlist {
+    set lines [netlist_of mim_bank -caps_ff {6000 250} -side 30]
+    check {[lsearch $lines ".subckt gavel_mim_bank_c6000_250_s30 T1 B1 T2 B2"] >= 0}
+    check {[llength [lsearch -all $lines "XC1_* T1 B1 sky130_fd_pr__cap_mim_m3_1 w=27.240 l=27.240"]] == 4}
+    check {[llength [lsearch -all $lines "XC2_* T2 B2 sky130_fd_pr__cap_mim_m3_1 w=11.030 l=11.030"]] == 1}
+    check {[llength [lsearch -all $lines X*]] == 5}
+}

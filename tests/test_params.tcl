@@ -203,6 +203,54 @@ test mim_unit_list_pattern {
     must_fail {gavel::mim_pattern {4 8 1} 2 6} "*does not hold*"
 }
 
+# ------------------------------------------------------------------------------
+# MIM bank
+# ------------------------------------------------------------------------------
+
+test mim_bank_limits {
+    gavel::mim_bank_params -caps_ff 9.25 -side 2
+    gavel::mim_bank_params -caps_ff {8000 8000 8000 8000} -side 30
+    must_fail {gavel::mim_bank_params -caps_ff 9.245} "*caps_ff 9.245 is outside*"
+    must_fail {gavel::mim_bank_params -caps_ff {6000 8000.005}} "*caps_ff 8000.005 is outside*"
+    must_fail {gavel::mim_bank_params -side 1.995} "*side 1.995 is outside*"
+    must_fail {gavel::mim_bank_params -side 30.005} "*side 30.005 is outside*"
+    must_fail {gavel::mim_bank_params -caps_ff {}} "*count 0 is outside*"
+    must_fail {gavel::mim_bank_params -caps_ff {100 100 100 100 100}} "*count 5 is outside*"
+    must_fail {gavel::mim_bank_params -caps_ff 15 -side 2} "*under the 2 um unit*"
+}
+
+test mim_bank_garbled {
+    must_fail {gavel::mim_bank_params -caps_ff {6000 big}} "*caps_ff 'big' is not a number*"
+    must_fail {gavel::mim_bank_params -caps_ff "6000 \{250"} "*is not a list*"
+    must_fail {gavel::mim_bank_params -side wide} "*not a number*"
+    must_fail {gavel::mim_bank_params -units 4} "*unknown option*"
+}
+
+# Hand count: 6000 fF over 30 um units of 1,818 fF takes four of 1,500 fF,
+# 27.24 um square, and 250 fF one unit of 11.03 um
+test mim_bank_units {
+    set params [gavel::mim_bank_params -caps_ff {6000 250} -side 30]
+    check {[dict get $params name] eq "gavel_mim_bank_c6000_250_s30"}
+    lassign [dict get $params groups] first second
+    check {[dict get $first units] == 4 && [dict get $first side] == 27.24}
+    check {[dict get $first rows] == 2 && [dict get $first columns] == 2}
+    check {[dict get $second units] == 1 && [dict get $second side] == 11.03}
+    set params [gavel::mim_bank_params -caps_ff {1000 1000} -side 10]
+    lassign [dict get $params groups] first
+    check {[dict get $first units] == 5 && [dict get $first side] == 9.85}
+    check {[dict get $first rows] == 2 && [dict get $first columns] == 3}
+}
+
+# A capacitor just over the largest unit takes a second unit, one just
+# under stays one unit no larger than the side
+test mim_bank_unit_edge {
+    set limit [gavel::mim_unit_limit 10]
+    set group [gavel::mim_bank_group [expr {$limit - 1}] 10]
+    check {[dict get $group units] == 1 && [dict get $group side] <= 10}
+    set group [gavel::mim_bank_group [expr {$limit + 1}] 10]
+    check {[dict get $group units] == 2}
+}
+
 test option_without_value {
     must_fail {gavel::resistor_array_params -width} "*option '-width' has no value*"
 }

@@ -31,4 +31,8 @@ set sweep {
     mim_array       {-unit_ff 16.25 -units 8 -count 3 -dummies 1}
     mim_array       {-unit_ff 200 -units 4 -count 4 -dummies 1}
     mim_array       {-unit_ff 16.25 -units {4 8 1} -count 3 -dummies 1}
+    mim_bank        {-caps_ff 9.25 -side 2}
+    mim_bank        {-caps_ff {1000 1000} -side 10}
+    mim_bank        {-caps_ff {6000 250} -side 30}
+    mim_bank        {-caps_ff {8000 500 100 9.25} -side 30}
 }
