@@ -165,6 +165,31 @@ test query_mag_garbled {
     must_fail {query::read_mag $root/tests/cases/query} "*missing or unreadable*"
 }
 
+# Two unequal capacitors on one row fail the size rule, unless the cell's
+# property unmatched leaves its capacitors out of the matched sets
+test query_unmatched_property {
+    set ports {T1 B1 T2 B2}
+    set devices [devices_of $ports [list [ext_cap 0 0 T1 B1] [ext_cap 500 0 T1 B1] [ext_cap 1000 0 T2 B2]]]
+    set devices [concat $devices [devices_of $ports [list \
+        "device csubckt sky130_fd_pr__cap_mim_m3_1 1500 0 1501 1 w=200 l=200 \"None\" \"T2\" 800 0 \"B2\" 0 40000,800"]]]
+    set text "magic\ntech sky130A\nmagscale 1 2\n<< metal3 >>\nrect 0 0 10 10\n<< end >>"
+    set plain [query::parse_mag $text]
+    check {[dict get $plain properties] eq {}}
+    check {[llength [query::check_sizes [query::matched_devices $plain $devices] $ports]] > 0}
+    set marked [query::parse_mag [string map {"<< end >>" "<< properties >>\nstring unmatched mim\n<< end >>"} $text]]
+    check {[dict get $marked properties unmatched] eq "mim"}
+    check {[query::matched_devices $marked $devices] eq {}}
+    check {[query::check_sizes [query::matched_devices $marked $devices] $ports] eq {}}
+}
+
+test query_unmatched_garbled {
+    set text "magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring unmatched mos\n<< end >>"
+    set devices [devices_of {T1 B1} [list [ext_cap 0 0 T1 B1]]]
+    must_fail {query::matched_devices [query::parse_mag $text] $devices} "*names 'mos'*"
+    must_fail {query::parse_mag [string map {"<< properties >>\n" ""} $text]} "*garbled*"
+    must_fail {query::parse_mag [string map {"string unmatched mos" "string"} $text]} "*garbled*"
+}
+
 # A .mag without magscale is in lambda, two internal units
 test query_mag_units {
     set text "magic\ntech sky130A\n<< psubdiff >>\nrect 0 0 10 10\n<< labels >>\nrlabel locali 1 2 3 4 0 VSS\nport 1 nsew\n<< end >>"

@@ -139,6 +139,8 @@ proc gavel::mim_bank {args} {
         paint {*}$contact
     }
 
+    # The layout query leaves these capacitors out of its matched sets
+    magic::property unmatched mim
     save_cell $name $folder
     return $name
 }

@@ -85,6 +85,7 @@ proc query::numbered_lines {text} {
 proc query::parse_mag {text} {
     set rects {}
     set labels {}
+    set properties {}
     set section ""
     set magscale {1 1}
     set ended 0
@@ -147,7 +148,12 @@ proc query::parse_mag {text} {
                 dict set last port 1
                 lset labels end $last
             }
-            string {}
+            string {
+                if {$section ne "properties" || [llength $line] < 2} {
+                    error "$where is garbled: $line"
+                }
+                dict set properties [lindex $line 1] [lrange $line 2 end]
+            }
             use - transform - box - array {
                 error "$where: cell is not flat ($line)"
             }
@@ -186,7 +192,7 @@ proc query::parse_mag {text} {
         lappend scaled $label
     }
     set labels $scaled
-    return [dict create rects $rects labels $labels bbox [bbox $rects]]
+    return [dict create rects $rects labels $labels bbox [bbox $rects] properties $properties]
 }
 
 proc query::bbox {rects} {
@@ -1486,13 +1492,36 @@ proc query::check_ports {mag ext} {
     return $failures
 }
 
+# A cell whose property unmatched names device kinds (mim) draws those
+# devices without matching, so they are left out of the matched sets. Rings
+# and ties are still checked on every device.
+proc query::matched_devices {mag devices} {
+    set kinds {}
+    if {[dict exists $mag properties unmatched]} {
+        set kinds [dict get $mag properties unmatched]
+    }
+    foreach kind $kinds {
+        if {$kind ni {mim}} {
+            error "property unmatched names '$kind', not a device kind drawn without matching (mim)"
+        }
+    }
+    set result {}
+    foreach device $devices {
+        if {[dict get $device kind] ni $kinds} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
 proc query::check_cell {mag ext node} {
     set failures [check_ports $mag $ext]
     set devices [dict get $ext devices]
     set ports [dict keys [dict get $ext ports]]
-    lappend failures {*}[check_sizes $devices $ports]
-    lappend failures {*}[check_centroids $devices $ports]
-    lappend failures {*}[check_dummies $devices $ports]
+    set matched [matched_devices $mag $devices]
+    lappend failures {*}[check_sizes $matched $ports]
+    lappend failures {*}[check_centroids $matched $ports]
+    lappend failures {*}[check_dummies $matched $ports]
     lappend failures {*}[check_rings $devices $ports [dict get $mag rects] \
         [dict get $mag bbox] $node]
     lappend failures {*}[check_ties $devices $ports]
