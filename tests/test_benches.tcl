@@ -353,3 +353,40 @@ test detector_missing_cell {
 test detector_output_without_edges {
     must_fail {bench_figures bench/detector.sp tests/cases/bench/detector_no_edge.spice {span_ps}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+# Hand figures: 1 / (2 pi 36 kOhm 6 pF) = 0.73683 MHz, and C1 C2 / (C1 + C2)
+# = 0.24 pF puts the C2 pole at 18.4207 MHz
+test filter_ideal {
+    set figures [bench_figures bench/loop_filter.sp tests/cases/bench/filter_ideal.spice \
+        {zero_mhz pole_mhz ctotal_pf}]
+    check {abs([dict get $figures zero_mhz] / 0.73683 - 1) < 2e-4} $figures
+    check {abs([dict get $figures pole_mhz] / 18.4207 - 1) < 2e-4} $figures
+    check {abs([dict get $figures ctotal_pf] - 6.25) < 1e-3} $figures
+}
+
+# Every bound of every loop filter row, with a filter 0.5 % inside it and
+# one 0.5 % past it
+test filter_row_limits {
+    foreach path [lsort [glob $root/tests/cases/bench/filter_*_m??_*.spice]] {
+        regexp {filter_(zero|pole)_(.+)_(min|max)_(inside|past)\.spice$} [file tail $path] -> kind corner bound side
+        set figure ${kind}_mhz
+        set value [dict get [bench_figures bench/loop_filter.sp tests/cases/bench/[file tail $path] $figure] $figure]
+        set limit [row_limit readout filter_${kind}_$corner $bound]
+        set beyond [expr {$bound eq "max" ? $value > $limit : $value < $limit}]
+        check {$beyond == ($side eq "past")} "[file tail $path]: $value against $bound $limit"
+    }
+}
+
+test filter_missing_corner {
+    must_fail {bench_figures bench/loop_filter.sp tests/cases/bench/filter_no_c2.spice {pole_mhz}} "*"
+    must_fail {bench_figures bench/loop_filter.sp tests/cases/bench/filter_no_resistor.spice {zero_mhz}} "*"
+}
+
+test filter_garbled {
+    must_fail {bench_figures bench/loop_filter.sp tests/cases/bench/filter_garbled.spice {zero_mhz}} "*"
+    must_fail {bench_figures bench/loop_filter.sp tests/cases/bench/ratio_r3_worse.spice {zero_mhz}} "*"
+}
