@@ -261,6 +261,47 @@ with all top plates driven.
 The load rows are held at the three corners without mismatch samples. The
 kit's mismatch moves only the plates, which the ratio row holds.
 
+5.3 Unequal capacitors
+----------------------
+
+C1 and C2 of the loop filter need no matching, and the matched array with
+its dummy ring and shields reaches about 0.44 fF/um2. gavel::mim_bank
+therefore draws each capacitor from the fewest equal square units no
+larger than its -side option (30 um by default, the largest unit of the
+kit's cap_mim_m3_1 generator), with no dummies and no common centroid. The
+capacitors are given in fF as one list (``-caps_ff {6000 250}``), from one
+to four of 9.25 to 8,000 fF each, and a capacitor whose units would fall
+under 2 um is refused. A unit's side follows from the same model as in the
+array. The units of one capacitor sit 1.48 um apart in a grid of about
+square shape, on one metal3 bottom plate with one metal4 sheet over them,
+and the capacitors stand side by side with 1.20 um between their plates.
+Each capacitor has its ports Tn on metal4 and Bn on metal3 and no VSS port.
+
+The cell carries the Magic property ``unmatched mim``, so the layout query
+leaves its capacitors out of its matched sets (section 6). The sweep points
+passed drc, lvs and the layout query in ``signoff run
+signoff/primitives.toml``. Their density, the model's capacitance at tt over
+the area figure of that run's lvs, is given in the table below.
+
+=========================================  ==========================  ==========  ============
+sweep point                                capacitors (units x side)   area        density
+=========================================  ==========================  ==========  ============
+gavel_mim_bank_c9p25_s2                    9.25 fF (1 x 2.00 um)       6.57 um2    1.41 fF/um2
+gavel_mim_bank_c1000_1000_s10              2 x 1,000 fF (5 x 9.85 um)  1,473 um2   1.36 fF/um2
+gavel_mim_bank_c6000_250_s30               6,002 fF (4 x 27.24 um),    3,908 um2   1.60 fF/um2
+                                           250 fF (1 x 11.03 um)
+gavel_mim_bank_c8000_500_100_9p25_s30      7,998 fF (5 x 28.13 um),    6,838 um2   1.26 fF/um2
+                                           500, 100 and 9.25 fF
+                                           (1 unit each)
+=========================================  ==========================  ==========  ============
+
+A capacitor whose unit count leaves its grid short of a full row, as the
+five units of the second and fourth points, wastes the empty place, and
+the foot of 0.60 um that holds each Bn port costs most in the smallest
+point. Magic's extraction adds about 0.093 fF/um2 of metal4 over every unit
+to its bottom plate (69 fF on each 27.24 um unit), which the loop filter's
+bench includes (Readout blocks, section 4).
+
 6 Layout query
 ==============
 
@@ -309,7 +350,10 @@ than a supply port, such as the common source of a pair or the gate of a
 mirror.
 Resistor groups join when they share a row, and capacitor groups likewise.
 Groups of equal model and size always join. A set needs two groups, three
-units and one group of two units, which keeps a lone inverter pair out.
+units and one group of two units, which keeps a lone inverter pair out. A
+cell whose Magic property ``unmatched`` names the kind mim (the MIM bank)
+has its capacitors left out of every set, while its rings and ties are
+still checked. Any other kind in that property fails the cell.
 
 The device pitch of a row is the largest step between neighbouring units of
 the end unit's size in that row. A row with one such unit takes the largest
@@ -319,7 +363,7 @@ resistor's body with both heads. The outline may touch the ring's inner
 edge. The n-well limit is measured as a square grow of the ring's outer
 edge.
 
-``make check-layout`` passed on all 27 cells of the sweep, and ``tclsh
+``make check-layout`` passed on all 31 cells of the sweep, and ``tclsh
 tests/run.tcl`` passed the query's tests, which run the cases of
 tests/cases/query through Magic.
 

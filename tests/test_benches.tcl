@@ -359,13 +359,16 @@ test detector_output_without_edges {
 # ------------------------------------------------------------------------------
 
 # Hand figures: 1 / (2 pi 36 kOhm 6 pF) = 0.73683 MHz, and C1 C2 / (C1 + C2)
-# = 0.24 pF puts the C2 pole at 18.4207 MHz
+# = 0.24 pF puts the C2 pole at 18.4207 MHz. The low-frequency values read at
+# 10 kHz, where (2 pi 10 kHz R C1)^2 = 1.843e-4, raise the zero by the square
+# root of 1 + 2 x 1.843e-4 to 0.73697 MHz and give C1 + C2 as
+# 0.25 + 6 / 1.000184 = 6.24890 pF.
 test filter_ideal {
     set figures [bench_figures bench/loop_filter.sp tests/cases/bench/filter_ideal.spice \
         {zero_mhz pole_mhz ctotal_pf}]
-    check {abs([dict get $figures zero_mhz] / 0.73683 - 1) < 2e-4} $figures
+    check {abs([dict get $figures zero_mhz] / 0.73697 - 1) < 2e-4} $figures
     check {abs([dict get $figures pole_mhz] / 18.4207 - 1) < 2e-4} $figures
-    check {abs([dict get $figures ctotal_pf] - 6.25) < 1e-3} $figures
+    check {abs([dict get $figures ctotal_pf] - 6.24890) < 2e-4} $figures
 }
 
 # Every bound of every loop filter row, with a filter 0.5 % inside it and

@@ -59,6 +59,7 @@ checks are listed in layout/cells/sweep.tcl and in signoff/primitives.toml.
 | gavel::diff_pair | common-centroid NMOS or PMOS pair in ABBA rows with dummies | -type, -w, -l, -fingers, -rows |
 | gavel::current_mirror | mirror of whole ratio with optional cascode and dummies | -type, -w, -l, -ratio, -cascode, -cl |
 | gavel::mim_array | cap_mim_m3_1 units in common centroid, end dummies or a dummy ring | -unit_ff, -units, -count, -dummies |
+| gavel::mim_bank | unmatched cap_mim_m3_1 capacitors, each from a few large units | -caps_ff, -side |
 
 Every device-bearing cell carries its own guard ring. The layout query in
 layout/query/ finds the matched sets of every built cell from its extracted
@@ -71,9 +72,11 @@ resistors and capacitors, VDD for PMOS). Each MOSFET and resistor must lie
 with its whole outline inside a closed guard ring, a p-tap ring carrying
 VSS or an n-tap ring carrying VDD, and a PMOS n-well may pass the ring's
 outer edge only by the well's enclosure of the tap. The query knows the
-rails only by these two names, does not check MIM capacitors against a ring,
-and allows a dummy the largest step of its row, which is wider than the
-common step in the cascode mirrors. The full list of what it proves and
+rails only by these two names and does not check MIM capacitors against a
+ring. It leaves the capacitors of a cell with the Magic property
+`unmatched mim` (the MIM bank) out of its sets, and it allows a dummy the
+largest step of its row, which is wider than the common step in the
+cascode mirrors. The full list of what it proves and
 does not prove is in Primitive characterisation, section 6.
 
 The hand sizing of the readout loop is sizing/loop.tcl, run as
@@ -93,6 +96,7 @@ their design and characterisation.
 | block | contents | bench |
 |-------|----------|-------|
 | vco | five starved stages, degenerated V-to-I bias with offset current, two buffer stages | vco: fmin and fmax at the pump's compliance limits, Kvco, current |
+| loop_filter | 36 kOhm res_high_po zero resistor, C1 of 6 pF and C2 of 0.25 pF from a MIM bank | loop_filter: zero and C2 pole of the impedance at each corner |
 
 The pending list names the blocks that are not built yet. `make
 sizing-report` reruns the loop sizing at each corner's measured Kvco
