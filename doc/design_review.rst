@@ -164,7 +164,9 @@ the table below.
      - The loop filter has 8,000 um2, and the dummy ring of mim_array is
        optional. The readout total is about 30,000 um2 against the
        60,000 um2 row (the architecture, sections 3 and 4).
-     - The area row (readout.area_um2). Not yet run.
+     - The area row (readout.area_um2), not yet run, and the loop filter's
+       area row (filter_area), met at 4,094 um2 with C1 and C2 drawn by
+       gavel::mim_bank (Readout blocks, section 4).
    * - DR10 Sizing checked against fn instead of the crossover
      - With C2 and half a reference period of sampling delay the loop
        crosses over at 3.6 MHz (REF / fc of 11) with about 40 degrees of
