@@ -62,12 +62,13 @@ on this project's machine. The user time includes the extraction and the
 deck's writing, which take a few seconds. The figures are given in the
 table below.
 
-==========  ==========  ===============  =========  ==============  ===============
-bench       extraction  simulated        CPU time   CPU-s per us    runs in CI
-==========  ==========  ===============  =========  ==============  ===============
-vco         c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
-detector    rc          12 x 75 ns       154 s      171             3
-==========  ==========  ===============  =========  ==============  ===============
+===========  ==========  ===============  =========  ==============  ===============
+bench        extraction  simulated        CPU time   CPU-s per us    runs in CI
+===========  ==========  ===============  =========  ==============  ===============
+vco          c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
+detector     rc          12 x 75 ns       154 s      171             3
+loop_filter  rc          one AC sweep     3.8 s      none            3
+===========  ==========  ===============  =========  ==============  ===============
 
 The VCO's extraction with wire resistance (2,447 resistors) took about
 21 CPU-minutes for one run of an earlier version of the bench, five points
@@ -88,3 +89,10 @@ well inside the 120 CPU-minutes of a two-core CI run. The transfer run will
 dominate the budget to come, and the budget table of the architecture,
 section 8, is to be rewritten from the first timed extracted transfer run,
 which does not exist yet.
+
+``make check`` in a worktree with the loop filter added, on the same machine
+shared with two other jobs, took 473 s of wall time. Of its parts
+``signoff run signoff/primitives.toml`` took 70 s with the four MIM bank
+sweep points, and ``signoff run signoff/readout.toml`` 288 s, of which the
+spec check took 238 s. The loop filter's bench adds about 12 CPU-seconds
+over its three corners.

@@ -18,6 +18,8 @@ proc gavel::mim_unit_limit {side} {
 # Fewest equal units of at most side um for a capacitor, as units, unit side
 # and grid of rows and columns, columns first so a group is no taller than wide
 proc gavel::mim_bank_group {capacitance side} {
+    # Start one unit below the exact count, because the side rounds to
+    # 0.01 um and 9.25 fF then fits a 2 um unit
     set units [expr {max(1, int(ceil($capacitance / [mim_unit_limit $side] - 1e-9)) - 1)}]
     while {[mim_side [expr {$capacitance / $units}]] > $side} {
         incr units
