@@ -17,4 +17,6 @@ set parts {
     det_mim         {mim_array {-unit_ff 16.25 -units {4 8 1} -count 3 -dummies 1}}
     pump_reference  {resistor_array {-width 0.35 -length 20 -segments 4 -count 2 -dummies 1}}
     pump_buffer     {diff_pair {-type n -w 2 -l 1 -fingers 2 -rows 2}}
+    filter_resistor {resistor_array {-width 0.35 -length 3.55 -segments 4 -count 2 -dummies 1}}
+    filter_caps     {mim_bank {-caps_ff {6000 250} -side 30}}
 }
