@@ -2,9 +2,9 @@
    primitives.rst    primitive characterisation and hand checks
    ============================================================================
 
-=========================
+==========================
 Primitive characterisation
-=========================
+==========================
 
 The primitives are characterised on their extracted netlists by the benches
 of the primitives configuration, at the corners tt (1.8 V, 27 C), ss_hot (ss,

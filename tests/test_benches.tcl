@@ -421,6 +421,9 @@ test pump_garbled_cell {
 
 test pump_missing_dummy_node {
     must_fail {bench_figures bench/charge_pump.sp tests/cases/bench/pump_no_dummy.spice {dummy_mv}} "*"
+}
+
+# ------------------------------------------------------------------------------
 # Loop filter
 # ------------------------------------------------------------------------------
 

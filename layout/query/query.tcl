@@ -1659,7 +1659,7 @@ proc query::invert {transform} {
 # of its use line and returning the cell's parsed .mag. Returns a list of
 # dicts: instance (its path, as INSTANCE.INNER), cell, transform and areas
 # {kit x1 y1 x2 y2} of the cell's own paint, kit being 1 within a kit
-# standard cell.
+# standard cell, and the properties of the cell's .mag.
 proc query::part_areas {uses reader {prefix ""} {outer {1 0 0 0 1 0}} {kit 0} {above {}}} {
     set result {}
     foreach use $uses {
@@ -1678,7 +1678,12 @@ proc query::part_areas {uses reader {prefix ""} {outer {1 0 0 0 1 0}} {kit 0} {a
                 lappend areas [list $in_kit {*}[move_rect $transform $x1 $y1 $x2 $y2]]
             }
         }
-        lappend result [dict create instance $instance cell $cell transform $transform areas $areas]
+        set properties {}
+        if {[dict exists $mag properties]} {
+            set properties [dict get $mag properties]
+        }
+        lappend result [dict create instance $instance cell $cell transform $transform areas $areas \
+            properties $properties]
         lappend result {*}[part_areas [dict get $mag uses] $reader $instance. $transform $in_kit \
             [concat $above $cell]]
     }
@@ -1853,6 +1858,9 @@ proc query::check_block {mag ext parts node} {
         set indices [dict get $members $instance]
         set local_ports [owner_ports $devices $indices $instance $ports $names]
         set local [in_frame [lmap index $indices {lindex $devices $index}] [dict get $part transform]]
+        if {[dict exists $part properties]} {
+            set local [matched_devices [dict create properties [dict get $part properties]] $local]
+        }
         if {$instance eq ""} {
             set prefix "own devices"
         } else {
