@@ -19,10 +19,11 @@ no requirement was eased to reach it.
 
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
-Of the readout cells the VCO and the detector exist with their benches. The
-other cells, the controller, the other readout benches and the Pierce
-amplifier do not exist yet, so the last column names the planned test or run
-and marks it not yet run where its part is missing.
+Of the readout cells the VCO, the detector, the charge pump and the loop
+filter exist with their benches. The other cells, the controller, the other
+readout benches and the Pierce amplifier do not exist yet, so the last
+column names the planned test or run and marks it not yet run where its
+part is missing.
 
 The findings, their fixes and the test or run that covers each are given in
 the table below.
@@ -127,8 +128,10 @@ the table below.
        32 MHz at VCTRL 0.5 V and fmax above 48 MHz at VCTRL 1.1 V with VDD
        at 1.71 V at every corner (rows vco_range_low and vco_range_high,
        24.4 to 25.5 MHz and 71.6 to 85.2 MHz, Readout blocks, section 1).
-       The charge_pump bench, whose rows must hold its compliance limits at
-       0.5 V and 1.1 V, is not yet run.
+       The charge_pump bench in the same run holds the pump's compliance
+       limits at 1.71 V below 0.5 V and above 1.1 V (rows
+       pump_compliance_low and pump_compliance_high, 0.25 to 0.35 V and
+       1.33 to 1.39 V, Readout blocks, section 3).
    * - DR7 Counter cannot resolve the reading
      - The intervals are a few hundred picoseconds at most. A COUNT_CLK that
        is a whole multiple of REF places its edge at the same offset in each
