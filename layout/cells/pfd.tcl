@@ -1,0 +1,151 @@
+# ==============================================================================
+# pfd.tcl    phase-frequency detector of kit standard cells
+# ==============================================================================
+
+namespace eval block {}
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+
+namespace eval block::kit {
+    variable prefix sky130_fd_sc_hd__
+
+    # Row order, left to right, with the tap cells the kit needs
+    variable row {
+        tap0  tapvpwrvgnd_1
+        up    dfrtp_1
+        tap1  tapvpwrvgnd_1
+        both  nand2_1
+        delay buf_1
+        tap2  tapvpwrvgnd_1
+        dn    dfrtp_1
+        tap3  tapvpwrvgnd_1
+    }
+    variable width
+    array set width {tapvpwrvgnd_1 0.46 dfrtp_1 9.20 nand2_1 1.38 buf_1 1.38}
+
+    # Pin access points in cell coordinates, each an mcon and via1 stack on
+    # the pin's li, apart from RESET_B, whose via1 lands on the cell's own
+    # met1 strap. CLK sits 0.03 um left of its label centre to keep the met1
+    # pad clear of the internal met1 at x 0.55.
+    variable pins
+    array set pins {
+        dfrtp_1,CLK      {0.240 1.440 li}
+        dfrtp_1,Q        {8.965 1.530 li}
+        dfrtp_1,RESET_B  {7.190 1.120 m1}
+        nand2_1,A        {1.145 1.190 li}
+        nand2_1,B        {0.225 1.190 li}
+        nand2_1,Y        {0.685 0.680 li}
+        buf_1,A          {0.230 1.190 li}
+        buf_1,X          {1.140 1.870 li}
+    }
+}
+
+# Via1 point of a pin of a placed kit cell, with its contacts drawn
+proc block::kit::pin {type x name} {
+    variable pins
+    lassign $pins($type,$name) px py layer
+    set cx [expr {$x + $px}]
+    if {$layer eq "li"} {
+        gavel::via_at {mcon via1} $cx $py
+    } else {
+        # The pad reaches down onto the strap below, which would otherwise
+        # leave a 0.04 um notch in the met1 of RESET_B
+        gavel::via_at via1 $cx $py
+        gavel::paint m1 [expr {$cx - 0.16}] [expr {$py - 0.20}] [expr {$cx + 0.16}] [expr {$py + 0.16}]
+    }
+    return [list $cx $py]
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+proc block::pfd {folder} {
+    set name pfd
+    magic::addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+    gavel::start_cell $name
+    gavel::reset_ports
+
+    # ------------------------------------------------------------------------
+    # Row
+    # ------------------------------------------------------------------------
+    set x 0.0
+    foreach {instance type} $kit::row {
+        gavel::place $kit::prefix$type $instance $x 0.0
+        set at($instance) $x
+        set x [expr {$x + $kit::width($type)}]
+    }
+    set right $x
+
+    # Rails drawn again in the top cell, where the ports are labelled
+    gavel::paint m1 0 2.48 $right 2.96
+    gavel::paint m1 0 -0.24 $right 0.24
+
+    # D tied high on li, from the pin's upper arm to the VPWR rail
+    foreach flop {up dn} {
+        gavel::paint li [expr {$at($flop) + 1.415}] 2.40 [expr {$at($flop) + 1.680}] 2.70
+    }
+
+    # ------------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------------
+    set ref_pin    [kit::pin dfrtp_1 $at(up) CLK]
+    set up_pin     [kit::pin dfrtp_1 $at(up) Q]
+    set up_reset   [kit::pin dfrtp_1 $at(up) RESET_B]
+    set fb_pin     [kit::pin dfrtp_1 $at(dn) CLK]
+    set dn_pin     [kit::pin dfrtp_1 $at(dn) Q]
+    set dn_reset   [kit::pin dfrtp_1 $at(dn) RESET_B]
+    set both_up    [kit::pin nand2_1 $at(both) B]
+    set both_dn    [kit::pin nand2_1 $at(both) A]
+    set both_out   [kit::pin nand2_1 $at(both) Y]
+    set delay_in   [kit::pin buf_1 $at(delay) A]
+    set delay_out  [kit::pin buf_1 $at(delay) X]
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+    # Short links stay on met2 inside the row. Risers climb on met2 to met3
+    # tracks above the row: RESET_B at y 3.6, DN at 4.4, ports at 5.4. Links are
+    # as wide as the via pads, so no notch is left where they meet.
+    set link    0.32
+    set wide2   0.20
+    set wide3   0.30
+    set pad3    0.33
+    set reset_y 3.60
+    set dn_y    4.40
+    set port_y  5.40
+
+    lassign $up_pin ux uy
+    lassign $both_up bx by
+    gavel::path m2 $link [list $ux $uy $ux $by $bx $by]
+
+    lassign $both_out ox oy
+    lassign $delay_in ix iy
+    gavel::path m2 $link [list $ox $oy $ix $oy $ix $iy]
+
+    foreach {point track} [list $up_reset $reset_y $delay_out $reset_y $dn_reset $reset_y \
+            $both_dn $dn_y $dn_pin $dn_y $ref_pin $port_y $fb_pin $port_y $up_pin $port_y] {
+        lassign $point px py
+        gavel::wire m2 $wide2 $px $py $px $track
+        gavel::via_at via2 $px $track
+    }
+    gavel::wire m3 $wide3 [lindex $up_reset 0] $reset_y [lindex $dn_reset 0] $reset_y
+    gavel::wire m3 $wide3 [lindex $both_dn 0] $dn_y [lindex $dn_pin 0] $dn_y
+    gavel::wire m3 $pad3 [lindex $dn_pin 0] $dn_y [lindex $dn_pin 0] $port_y
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    foreach {port point} [list REF $ref_pin FB $fb_pin UP $up_pin DN $dn_pin] {
+        set px [lindex $point 0]
+        gavel::pad $px $port_y
+        gavel::port $port m3 [expr {$px - 0.15}] [expr {$port_y - 0.15}] [expr {$px + 0.15}] [expr {$port_y + 0.15}]
+    }
+    gavel::port VDD m1 0 2.48 0.46 2.96
+    gavel::port VSS m1 0 -0.24 0.46 0.24
+
+    gavel::save_cell $name $folder
+    return $name
+}

@@ -1,0 +1,17 @@
+* ==============================================================================
+* pfd.spice    phase-frequency detector of kit standard cells
+* ==============================================================================
+* The kit cells are instances by name, their subcircuits come from the kit.
+* Tap cells hold no devices and are left out.
+
+.subckt pfd VDD VSS REF FB UP DN
+
+* flip-flops, D tied high
+Xup REF VDD reset_b VSS VSS VDD VDD UP sky130_fd_sc_hd__dfrtp_1
+Xdn FB  VDD reset_b VSS VSS VDD VDD DN sky130_fd_sc_hd__dfrtp_1
+
+* reset path
+Xboth  DN UP VSS VSS VDD VDD both_n sky130_fd_sc_hd__nand2_1
+Xdelay both_n VSS VSS VDD VDD reset_b sky130_fd_sc_hd__buf_1
+
+.ends
