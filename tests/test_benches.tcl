@@ -353,3 +353,87 @@ test detector_missing_cell {
 test detector_output_without_edges {
     must_fail {bench_figures bench/detector.sp tests/cases/bench/detector_no_edge.spice {span_ps}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# PFD
+# ------------------------------------------------------------------------------
+
+# The fixtures are written by tests/cases/bench/pfd_fixtures.sh, with edges
+# placed exactly on the 20 ps ramps of the bench sources
+set pfd_figures {overlap_ns up_width_ns dn_width_ns reset_ns updn_m2_ns updn_m1_ns updn_0_ns
+    updn_p1_ns updn_p2_ns gain_ratio gain_ua_per_rad nonlinearity_ps}
+
+proc pfd_run {fixture {names {}}} {
+    global pfd_figures
+    return [bench_figures bench/pfd.sp tests/cases/bench/pfd_$fixture.spice [concat $pfd_figures $names]]
+}
+
+# Ideal edges: UP minus DN equals the error, so the gain is 6 uA / 2 pi =
+# 0.95493 uA/rad, and both outputs stay high from 28.01 to 30.51 ns
+test pfd_linear_figures {
+    set figures [pfd_run linear dead_zone_ps]
+    foreach {name value} {overlap_ns 2.5 reset_ns 0.4 updn_m2_ns -2 updn_m1_ns -1 updn_0_ns 0
+            updn_p1_ns 1 updn_p2_ns 2 gain_ratio 1 gain_ua_per_rad 0.95493 dead_zone_ps 1} {
+        check {abs([dict get $figures $name] - $value) < 1e-4} "$name $figures"
+    }
+    check {[dict get $figures nonlinearity_ps] < 0.01} $figures
+}
+
+# UP rises 60 ps after DN and falls 110 ps before it, then the reverse. The
+# overlap is 570 - 60 = 510 ps in both, where the earlier rise would give
+# 570 ps and the later fall 620 ps.
+test pfd_overlap_either_order {
+    foreach {fixture up dn} {up_late 0.51 0.68 dn_late 0.68 0.51} {
+        set figures [pfd_run $fixture]
+        check {abs([dict get $figures overlap_ns] - 0.51) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures up_width_ns] - $up) < 1e-4} "$fixture $figures"
+        check {abs([dict get $figures dn_width_ns] - $dn) < 1e-4} "$fixture $figures"
+    }
+}
+
+test pfd_overlap_limit {
+    set limit [row_limit readout pfd_reset_overlap max]
+    set inside [dict get [pfd_run overlap_inside] overlap_ns]
+    set past [dict get [pfd_run overlap_past] overlap_ns]
+    check {abs($inside - 0.68) < 1e-4 && $inside <= $limit} "$limit $inside"
+    check {abs($past - 0.72) < 1e-4 && $past > $limit} "$limit $past"
+}
+
+# Losing D ps of the error from each side leaves a change of |e| - D, which
+# reaches half the error from 2 D on: the grid step 5 ps for D = 2 ps and
+# 7 ps for D = 3 ps
+test pfd_dead_zone_limit {
+    set limit [row_limit readout pfd_dead_zone max]
+    set inside [dict get [pfd_run dead_inside dead_zone_ps] dead_zone_ps]
+    set past [dict get [pfd_run dead_past dead_zone_ps] dead_zone_ps]
+    check {$inside == 5 && $inside <= $limit} "$limit $inside"
+    check {$past == 7 && $past > $limit} "$limit $past"
+}
+
+# With D ps lost, the points of the sweep lie at e - D sign(e). The least
+# squares line through them has the slope 1 - D 7.2 / 10.52 per ns, and the
+# largest distance, at 0.1 ns, is 0.931559 D: 9.1293 ps for D = 9.8 ps and
+# 10.5266 ps for D = 11.3 ps. Neither has a dead zone inside the grid.
+test pfd_nonlinearity_limit {
+    set limit [row_limit readout pfd_nonlinearity max]
+    set inside [pfd_run bend_inside]
+    set past [pfd_run bend_past]
+    set inside_value [dict get $inside nonlinearity_ps]
+    set past_value [dict get $past nonlinearity_ps]
+    check {abs($inside_value - 9.1293) < 1e-3 && $inside_value <= $limit} "$limit $inside"
+    check {abs($past_value - 10.5266) < 1e-3 && $past_value > $limit} "$limit $past"
+    check {abs([dict get $past gain_ratio] - (1 - 0.0113 * 7.2 / 10.52)) < 1e-5} $past
+    check {![dict exists $past dead_zone_ps]} $past
+}
+
+test pfd_dead_zone_beyond_grid {
+    must_fail {pfd_run bend_inside dead_zone_ps} "*dead_zone_ps missing*"
+}
+
+test pfd_output_stuck_low {
+    must_fail {pfd_run dn_stuck} "*"
+}
+
+test pfd_missing_cell {
+    must_fail {bench_figures bench/pfd.sp tests/cases/bench/vco_linear.spice {overlap_ns}} "*"
+}

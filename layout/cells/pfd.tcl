@@ -11,16 +11,18 @@ namespace eval block {}
 namespace eval block::kit {
     variable prefix sky130_fd_sc_hd__
 
-    # Row order, left to right, with the tap cells the kit needs
+    # Row order, left to right, with the tap cells the kit needs. The DN
+    # flip-flop is mirrored so that both outputs reach the NAND on short
+    # wires of about equal load.
     variable row {
-        tap0  tapvpwrvgnd_1
-        up    dfrtp_1
-        tap1  tapvpwrvgnd_1
-        both  nand2_1
-        delay buf_1
-        tap2  tapvpwrvgnd_1
-        dn    dfrtp_1
-        tap3  tapvpwrvgnd_1
+        tap0  tapvpwrvgnd_1 0
+        up    dfrtp_1       0
+        tap1  tapvpwrvgnd_1 0
+        both  nand2_1       0
+        delay buf_1         0
+        tap2  tapvpwrvgnd_1 0
+        dn    dfrtp_1       h
+        tap3  tapvpwrvgnd_1 0
     }
     variable width
     array set width {tapvpwrvgnd_1 0.46 dfrtp_1 9.20 nand2_1 1.38 buf_1 1.38}
@@ -42,10 +44,15 @@ namespace eval block::kit {
     }
 }
 
-# Via1 point of a pin of a placed kit cell, with its contacts drawn
-proc block::kit::pin {type x name} {
+# Via1 point of a pin of a placed kit cell, with its contacts drawn. A
+# mirrored cell has its left edge at x.
+proc block::kit::pin {type x name {mirrored 0}} {
     variable pins
+    variable width
     lassign $pins($type,$name) px py layer
+    if {$mirrored} {
+        set px [expr {$width($type) - $px}]
+    }
     set cx [expr {$x + $px}]
     if {$layer eq "li"} {
         gavel::via_at {mcon via1} $cx $py
@@ -71,11 +78,17 @@ proc block::pfd {folder} {
     # ------------------------------------------------------------------------
     # Row
     # ------------------------------------------------------------------------
+    # A cell mirrored about its left edge is placed by its right edge
     set x 0.0
-    foreach {instance type} $kit::row {
-        gavel::place $kit::prefix$type $instance $x 0.0
+    foreach {instance type orientation} $kit::row {
+        set right_edge [expr {$x + $kit::width($type)}]
+        if {$orientation eq "h"} {
+            gavel::place $kit::prefix$type $instance $right_edge 0.0 h
+        } else {
+            gavel::place $kit::prefix$type $instance $x 0.0
+        }
         set at($instance) $x
-        set x [expr {$x + $kit::width($type)}]
+        set x $right_edge
     }
     set right $x
 
@@ -84,9 +97,8 @@ proc block::pfd {folder} {
     gavel::paint m1 0 -0.24 $right 0.24
 
     # D tied high on li, from the pin's upper arm to the VPWR rail
-    foreach flop {up dn} {
-        gavel::paint li [expr {$at($flop) + 1.415}] 2.40 [expr {$at($flop) + 1.680}] 2.70
-    }
+    gavel::paint li [expr {$at(up) + 1.415}] 2.40 [expr {$at(up) + 1.680}] 2.70
+    gavel::paint li [expr {$at(dn) + 9.20 - 1.680}] 2.40 [expr {$at(dn) + 9.20 - 1.415}] 2.70
 
     # ------------------------------------------------------------------------
     # Pins
@@ -94,9 +106,9 @@ proc block::pfd {folder} {
     set ref_pin    [kit::pin dfrtp_1 $at(up) CLK]
     set up_pin     [kit::pin dfrtp_1 $at(up) Q]
     set up_reset   [kit::pin dfrtp_1 $at(up) RESET_B]
-    set fb_pin     [kit::pin dfrtp_1 $at(dn) CLK]
-    set dn_pin     [kit::pin dfrtp_1 $at(dn) Q]
-    set dn_reset   [kit::pin dfrtp_1 $at(dn) RESET_B]
+    set fb_pin     [kit::pin dfrtp_1 $at(dn) CLK 1]
+    set dn_pin     [kit::pin dfrtp_1 $at(dn) Q 1]
+    set dn_reset   [kit::pin dfrtp_1 $at(dn) RESET_B 1]
     set both_up    [kit::pin nand2_1 $at(both) B]
     set both_dn    [kit::pin nand2_1 $at(both) A]
     set both_out   [kit::pin nand2_1 $at(both) Y]
