@@ -14,9 +14,12 @@ xdut vdd 0 ref fb up dn pfd
 
 vdd vdd 0 {vdd}
 
-* Ideal 40 MHz edges, FB delayed from REF by the phase error
+* Ideal 40 MHz edges. FB rises with REF at 3 ns, which resets the flip-flops
+* from whatever state the operating point left, and then by the phase error
+* after REF at 28 ns.
 vref ref 0 pulse(0 {supply} 3n 20p 20p 12.48n 25n)
-vfb  fb  0 pulse(0 {supply} {3n + error} 20p 20p 12.48n 25n)
+vfb  fb  0 pwl(0 0 3n 0 3.02n {supply} 15.5n {supply} 15.52n 0
++ {28n + error} 0 {28.02n + error} {supply})
 
 * Charge pump switch gates and the lock window inputs
 cup up 0 10f
@@ -27,8 +30,7 @@ cdn dn 0 10f
 * ------------------------------------------------------------------------------
 
 * Every run lasts 31.5 ns and measures the second REF edge at 28 ns, from
-* 25.5 ns on, so the flip-flop state left by the operating point has been
-* reset once. Both
+* 25.5 ns on. Both
 * outputs are low outside 25.5 to 31.5 ns for every error of the sweep,
 * so that window holds the whole charge of a period. The error is FB minus
 * REF, so a late FB gives a positive UP minus DN. A maximum step of 20 ps

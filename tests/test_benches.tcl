@@ -426,6 +426,17 @@ test pfd_nonlinearity_limit {
     check {![dict exists $past dead_zone_ps]} $past
 }
 
+# Digital flip-flops whose UP starts set. FB must not spend its first edge
+# on that state, or FB 2 ns early reads as REF 4 ns early. The inputs are
+# sensed on the 20 ps step, hence the looser tolerance.
+test pfd_initial_state {
+    set figures [pfd_run starts_set]
+    foreach {name value} {updn_m2_ns -2 updn_m1_ns -1 updn_0_ns 0 updn_p1_ns 1 updn_p2_ns 2} {
+        check {abs([dict get $figures $name] - $value) < 0.02} "$name $figures"
+    }
+    check {abs([dict get $figures overlap_ns] - 0.5) < 0.02} $figures
+}
+
 test pfd_dead_zone_beyond_grid {
     must_fail {pfd_run bend_inside dead_zone_ps} "*dead_zone_ps missing*"
 }
