@@ -12,17 +12,19 @@ namespace eval block::kit {
     variable prefix sky130_fd_sc_hd__
 
     # Row order, left to right, with the tap cells the kit needs. The DN
-    # flip-flop is mirrored so that both outputs reach the NAND on short
-    # wires of about equal load.
+    # flip-flop and its output buffer are mirrored so that both flip-flop
+    # outputs reach the NAND and their buffers on short wires.
     variable row {
-        tap0  tapvpwrvgnd_1 0
-        up    dfrtp_1       0
-        tap1  tapvpwrvgnd_1 0
-        both  nand2_1       0
-        delay buf_1         0
-        tap2  tapvpwrvgnd_1 0
-        dn    dfrtp_1       h
-        tap3  tapvpwrvgnd_1 0
+        tap0   tapvpwrvgnd_1 0
+        up     dfrtp_1       0
+        up_out buf_1         0
+        tap1   tapvpwrvgnd_1 0
+        both   nand2_1       0
+        delay  buf_1         0
+        tap2   tapvpwrvgnd_1 0
+        dn_out buf_1         h
+        dn     dfrtp_1       h
+        tap3   tapvpwrvgnd_1 0
     }
     variable width
     array set width {tapvpwrvgnd_1 0.46 dfrtp_1 9.20 nand2_1 1.38 buf_1 1.38}
@@ -104,11 +106,15 @@ proc block::pfd {folder} {
     # Pins
     # ------------------------------------------------------------------------
     set ref_pin    [kit::pin dfrtp_1 $at(up) CLK]
-    set up_pin     [kit::pin dfrtp_1 $at(up) Q]
+    set up_q       [kit::pin dfrtp_1 $at(up) Q]
     set up_reset   [kit::pin dfrtp_1 $at(up) RESET_B]
+    set up_in      [kit::pin buf_1 $at(up_out) A]
+    set up_pin     [kit::pin buf_1 $at(up_out) X]
     set fb_pin     [kit::pin dfrtp_1 $at(dn) CLK 1]
-    set dn_pin     [kit::pin dfrtp_1 $at(dn) Q 1]
+    set dn_q       [kit::pin dfrtp_1 $at(dn) Q 1]
     set dn_reset   [kit::pin dfrtp_1 $at(dn) RESET_B 1]
+    set dn_in      [kit::pin buf_1 $at(dn_out) A 1]
+    set dn_pin     [kit::pin buf_1 $at(dn_out) X 1]
     set both_up    [kit::pin nand2_1 $at(both) B]
     set both_dn    [kit::pin nand2_1 $at(both) A]
     set both_out   [kit::pin nand2_1 $at(both) Y]
@@ -119,33 +125,37 @@ proc block::pfd {folder} {
     # Wiring
     # ------------------------------------------------------------------------
     # Short links stay on met2 inside the row. Risers climb on met2 to met3
-    # tracks above the row: RESET_B at y 3.6, DN at 4.4, ports at 5.4. Links are
-    # as wide as the via pads, so no notch is left where they meet.
+    # tracks above the row: RESET_B at y 3.6, the DN flip-flop output at 4.4,
+    # ports at 5.4. Links are as wide as the via pads, so no notch is left
+    # where they meet.
     set link    0.32
     set wide2   0.20
     set wide3   0.30
-    set pad3    0.33
     set reset_y 3.60
     set dn_y    4.40
     set port_y  5.40
 
-    lassign $up_pin ux uy
+    lassign $up_q qx qy
     lassign $both_up bx by
-    gavel::path m2 $link [list $ux $uy $ux $by $bx $by]
+    gavel::path m2 $link [list $qx $qy $qx $by $bx $by]
+
+    lassign $dn_q qx qy
+    lassign $dn_in ix iy
+    gavel::path m2 $link [list $qx $qy $qx $iy $ix $iy]
 
     lassign $both_out ox oy
     lassign $delay_in ix iy
     gavel::path m2 $link [list $ox $oy $ix $oy $ix $iy]
 
     foreach {point track} [list $up_reset $reset_y $delay_out $reset_y $dn_reset $reset_y \
-            $both_dn $dn_y $dn_pin $dn_y $ref_pin $port_y $fb_pin $port_y $up_pin $port_y] {
+            $both_dn $dn_y $dn_q $dn_y $ref_pin $port_y $fb_pin $port_y \
+            $up_pin $port_y $dn_pin $port_y] {
         lassign $point px py
         gavel::wire m2 $wide2 $px $py $px $track
         gavel::via_at via2 $px $track
     }
     gavel::wire m3 $wide3 [lindex $up_reset 0] $reset_y [lindex $dn_reset 0] $reset_y
-    gavel::wire m3 $wide3 [lindex $both_dn 0] $dn_y [lindex $dn_pin 0] $dn_y
-    gavel::wire m3 $pad3 [lindex $dn_pin 0] $dn_y [lindex $dn_pin 0] $port_y
+    gavel::wire m3 $wide3 [lindex $both_dn 0] $dn_y [lindex $dn_q 0] $dn_y
 
     # ------------------------------------------------------------------------
     # Ports
