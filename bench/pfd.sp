@@ -8,6 +8,7 @@ pfd reset overlap, dead zone and gain
 * ------------------------------------------------------------------------------
 
 .param error = 0
+.param load = 10f
 .param supply = {vdd}
 
 xdut vdd 0 ref fb up dn pfd
@@ -22,8 +23,8 @@ vfb  fb  0 pwl(0 0 3n 0 3.02n {supply} 15.5n {supply} 15.52n 0
 + {28n + error} 0 {28.02n + error} {supply})
 
 * Charge pump switch gates and the lock window inputs
-cup up 0 10f
-cdn dn 0 10f
+cup up 0 {load}
+cdn dn 0 {load}
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -33,9 +34,10 @@ cdn dn 0 10f
 * 25.5 ns on. Both
 * outputs are low outside 25.5 to 31.5 ns for every error of the sweep,
 * so that window holds the whole charge of a period. The error is FB minus
-* REF, so a late FB gives a positive UP minus DN. A maximum step of 20 ps
-* gave updn_ns of a 5 ps step within 0.05 ps and a 1 ps step of the error
-* within 0.03 ps, while 50 ps read that 1 ps step as 0.75 ps.
+* REF, so a late FB gives a positive UP minus DN. The sweep runs with a
+* maximum step of 20 ps and the dead zone grid with 10 ps. At ff_cold a 1 ps
+* error moved UP minus DN by +1.94 and -0.16 ps with 20 ps, and by +1.13
+* and -1.11 ps with 10 ps, against +1.10 and -1.10 ps with 5 ps.
 *
 * overlap_ns is the time UP and DN are both above half the supply at zero
 * error, from the later rise to the earlier fall. reset_ns is the low time
@@ -48,9 +50,9 @@ cdn dn 0 10f
 * largest distance of a point from that line.
 *
 * The dead zone is the smallest step of the grid from which, at that step
-* and at every larger one, of both signs, the change of updn_ns from zero
-* error has the sign of the error and at least half its size. When the
-* largest step fails, no dead zone is printed.
+* and at every larger one, of both signs, the change of updn_ns from a zero
+* error run of the same step has the sign of the error and at least half
+* its size. When the largest step fails, no dead zone is printed.
 
 .control
 set num_threads=1
@@ -68,6 +70,7 @@ let sweep_ns[8] = 2
 let sweep_updn = vector(9)
 let grid_points = 5
 let grid_ps = vector(5)
+let grid_zero = 0
 let grid_ps[0] = 1
 let grid_ps[1] = 3
 let grid_ps[2] = 5
@@ -116,20 +119,26 @@ while index < sweep_points
     let index = index + 1
 end
 
-* dead zone grid, FB late then early
+* dead zone grid, FB late then early, from its own zero error run
+alterparam error = 0
+reset
+tran 1p 31.5n 0 10p
+meas tran up_area integ v(up) from=25.5n to=31.5n
+meas tran dn_area integ v(dn) from=25.5n to=31.5n
+let grid_zero = 1e9 * (up_area - dn_area) / level
 let index = 0
 while index < grid_points
     let value = grid_ps[index] * 1e-12
     alterparam error = $&value
     reset
-    tran 1p 31.5n 0 20p
+    tran 1p 31.5n 0 10p
     meas tran up_area integ v(up) from=25.5n to=31.5n
     meas tran dn_area integ v(dn) from=25.5n to=31.5n
     let late_updn[index] = 1e9 * (up_area - dn_area) / level
     let value = -grid_ps[index] * 1e-12
     alterparam error = $&value
     reset
-    tran 1p 31.5n 0 20p
+    tran 1p 31.5n 0 10p
     meas tran up_area integ v(up) from=25.5n to=31.5n
     meas tran dn_area integ v(dn) from=25.5n to=31.5n
     let early_updn[index] = 1e9 * (up_area - dn_area) / level
@@ -147,8 +156,8 @@ let gain_ua_per_rad = 6 * slope / (2 * pi)
 let ideal_ua_per_rad = 6 / (2 * pi)
 
 * dead zone, scanned down from the largest step
-let late_change = 1000 * (late_updn - sweep_updn[4])
-let early_change = 1000 * (early_updn - sweep_updn[4])
+let late_change = 1000 * (late_updn - grid_zero)
+let early_change = 1000 * (early_updn - grid_zero)
 let dead_zone_ps = 0
 let index = grid_points - 1
 while index >= 0

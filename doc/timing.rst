@@ -67,6 +67,7 @@ bench       extraction  simulated        CPU time   CPU-s per us    runs in CI
 ==========  ==========  ===============  =========  ==============  ===============
 vco         c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
 detector    rc          12 x 75 ns       154 s      171             3
+pfd         rc          20 x 31.5 ns     300 s      476             3
 ==========  ==========  ===============  =========  ==============  ===============
 
 The VCO's extraction with wire resistance (2,447 resistors) took about
@@ -74,7 +75,11 @@ The VCO's extraction with wire resistance (2,447 resistors) took about
 of 1.3 us, some twenty times the capacitance-only run, which is why the VCO
 is extracted with capacitance only (Readout blocks, section 1.3). The detector resolves a few picoseconds and keeps its wire
 resistance. Its cost per microsecond is high because its step is 20 ps, but
-its run is short.
+its run is short. The pfd bench runs nine points of its sweep with a 20 ps
+step and eleven of its dead zone grid with 10 ps, which a 1 ps step of the
+error needs at ff_cold (Readout blocks, section 5.2). Its CPU time was taken
+while the machine ran other benches, and a version with every run at 20 ps
+took 152 s.
 
 4 Budget
 ========
