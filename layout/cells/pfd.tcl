@@ -31,8 +31,8 @@ namespace eval block::kit {
 
     # Pin access points in cell coordinates, each an mcon and via1 stack on
     # the pin's li, apart from RESET_B, whose via1 lands on the cell's own
-    # met1 strap. CLK sits 0.03 um left of its label centre to keep the met1
-    # pad clear of the internal met1 at x 0.55.
+    # met1 strap. The met1 pad of CLK ends 0.15 um short of the flip-flop's
+    # internal met1 at x 0.55.
     variable pins
     array set pins {
         dfrtp_1,CLK      {0.240 1.440 li}
@@ -80,7 +80,8 @@ proc block::pfd {folder} {
     # ------------------------------------------------------------------------
     # Row
     # ------------------------------------------------------------------------
-    # A cell mirrored about its left edge is placed by its right edge
+    # A mirrored cell extends left of its origin, so it is placed by its right
+    # edge
     set x 0.0
     foreach {instance type orientation} $kit::row {
         set right_edge [expr {$x + $kit::width($type)}]
