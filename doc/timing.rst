@@ -93,3 +93,8 @@ well inside the 120 CPU-minutes of a two-core CI run. The transfer run will
 dominate the budget to come, and the budget table of the architecture,
 section 8, is to be rewritten from the first timed extracted transfer run,
 which does not exist yet.
+
+With the PFD added, ``signoff run signoff/readout.toml -j 2`` took 860 s of
+wall time while two other workers shared the machine, of which the spec
+check took 775 s and the starving-device fault 84 s. The whole .ci/run was
+not timed at that commit.
