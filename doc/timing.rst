@@ -95,6 +95,6 @@ section 8, is to be rewritten from the first timed extracted transfer run,
 which does not exist yet.
 
 With the PFD added, ``signoff run signoff/readout.toml -j 2`` took 860 s of
-wall time while two other workers shared the machine, of which the spec
+wall time while other runs shared the machine, of which the spec
 check took 775 s and the starving-device fault 84 s. The whole .ci/run was
 not timed at that commit.
