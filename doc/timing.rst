@@ -68,14 +68,19 @@ bench        extraction  simulated        CPU time   CPU-s per us    runs in CI
 vco          c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
 detector     rc          12 x 75 ns       154 s      171             3
 loop_filter  rc          one AC sweep     3.8 s      none            3
+pfd          rc          20 x 31.5 ns     300 s      476             3
 ===========  ==========  ===============  =========  ==============  ===============
 
 The VCO's extraction with wire resistance (2,447 resistors) took about
 21 CPU-minutes for one run of an earlier version of the bench, five points
 of 1.3 us, some twenty times the capacitance-only run, which is why the VCO
-is extracted with capacitance only (Readout blocks, section 1.3). The detector resolves a few picoseconds and keeps its wire
-resistance. Its cost per microsecond is high because its step is 20 ps, but
-its run is short.
+is extracted with capacitance only (Readout blocks, section 1.3). The
+detector resolves a few picoseconds and keeps its wire resistance. Its cost per microsecond is high because its step is 20 ps, but
+its run is short. The pfd bench runs nine points of its sweep with a 20 ps
+step and eleven of its dead zone grid with 10 ps, which a 1 ps step of the
+error needs at ff_cold (Readout blocks, section 5.2). Its CPU time was taken
+while the machine ran other benches, and a version with every run at 20 ps
+took 152 s.
 
 4 Budget
 ========
@@ -96,3 +101,8 @@ shared with two other jobs, took 473 s of wall time. Of its parts
 sweep points, and ``signoff run signoff/readout.toml`` 288 s, of which the
 spec check took 238 s. The loop filter's bench adds about 12 CPU-seconds
 over its three corners.
+
+With the PFD added, ``signoff run signoff/readout.toml -j 2`` took 860 s of
+wall time while other runs shared the machine, of which the spec
+check took 775 s and the starving-device fault 84 s. The whole .ci/run was
+not timed at that commit.
