@@ -24,9 +24,8 @@ vdn  dn  0 pulse(0 {vdd} 10n 50p 50p 0.7n 25n)
 * ------------------------------------------------------------------------------
 
 * A cycle counts as flagged when MISS is above half the supply at the REF
-* rising edge one period after it. Each trial holds one cycle at 10 ns and
-* reads MISS at 35 ns, because the cycle's own edges clock every flop
-* before REF falls. window_lag_ps (FB late) and
+* rising edge one period after it. Each trial holds one error at 10 ns and
+* none after it, and reads MISS at 35 ns. window_lag_ps (FB late) and
 * window_lead_ps (FB early) are the smallest error that flags, found by
 * bisection between 0 and 512 ps to 1 ps. Neither is printed unless 0
 * stays quiet and 512 ps flags.
@@ -82,8 +81,9 @@ while side < 2
     let up_width = 0.7n + late
     let dn_width = 0.7n + late - error
     let dn_delay = 10n + error
-    alter @vup[pulse] = [ 0 $&supply 10n 50p 50p $&up_width 25n ]
-    alter @vdn[pulse] = [ 0 $&supply $&dn_delay 50p 50p $&dn_width 25n ]
+    reset
+    alter @vup[pulse] = [ 0 $&supply 10n 50p 50p $&up_width 1 ]
+    alter @vdn[pulse] = [ 0 $&supply $&dn_delay 50p 50p $&dn_width 1 ]
     tran 25p 36n
     meas tran miss_level find v(miss) at=35.025n
     meas tran supply_level find v(vdd) at=35.025n
@@ -123,6 +123,7 @@ while side < 2
 end
 
 * steady 2 ns lag
+reset
 alter @vup[pulse] = [ 0 $&supply 10n 50p 50p 2.7n 25n ]
 alter @vdn[pulse] = [ 0 $&supply 12n 50p 50p 0.7n 25n ]
 tran 25p 236n
@@ -144,6 +145,7 @@ echo "miss_capture = $&held"
 let held = 1
 let side = 0
 while side < 2
+  reset
   if side = 0
     alter @vup[pulse] = [ 0 $&supply 10n 50p 50p 1 2 ]
     alter @vdn[pulse] = [ 0 0 10n 50p 50p 1n 25n ]

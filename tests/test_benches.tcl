@@ -353,3 +353,60 @@ test detector_missing_cell {
 test detector_output_without_edges {
     must_fail {bench_figures bench/detector.sp tests/cases/bench/detector_no_edge.spice {span_ps}} "*"
 }
+
+# ------------------------------------------------------------------------------
+# Lock window
+# ------------------------------------------------------------------------------
+
+# The fixtures' windows are ideal lines and their flops sample through ideal
+# switches, which read up to 3 ps off at the bench's 25 ps step. Each sign
+# is measured on its own, with the two windows in both orders.
+test window_either_sign {
+    foreach {fixture lag lead} {window_lag80_lead60 80 60 window_lag60_lead80 60 80} {
+        set figures [bench_figures bench/lock_window.sp tests/cases/bench/$fixture.spice \
+            {window_lag_ps window_lead_ps miss_capture stuck_capture}]
+        check {abs([dict get $figures window_lag_ps] - $lag) < 3} "$fixture $figures"
+        check {abs([dict get $figures window_lead_ps] - $lead) < 3} "$fixture $figures"
+        check {[dict get $figures miss_capture] == 1} "$fixture $figures"
+        check {[dict get $figures stuck_capture] == 1} "$fixture $figures"
+    }
+}
+
+# 104 ps passes the rows' max and 46 ps their min, for either sign
+test window_past_limits {
+    set low [row_limit readout window_lag min]
+    set high [row_limit readout window_lag max]
+    check {[row_limit readout window_lead min] == $low && [row_limit readout window_lead max] == $high}
+    foreach {fixture wide narrow} {window_lag104_lead46 lag lead window_lag46_lead104 lead lag} {
+        set figures [bench_figures bench/lock_window.sp tests/cases/bench/$fixture.spice \
+            {window_lag_ps window_lead_ps}]
+        check {[dict get $figures window_${wide}_ps] > $high} "$fixture $figures"
+        check {[dict get $figures window_${narrow}_ps] < $low} "$fixture $figures"
+    }
+}
+
+# MISS that falls with the error is the failing case of review C3: a steady
+# lag is never seen at a REF edge, and no window is printed
+test window_pulse_not_held {
+    set figures [bench_figures bench/lock_window.sp tests/cases/bench/window_pulse_only.spice \
+        {miss_capture stuck_capture}]
+    check {[dict get $figures miss_capture] == 0} $figures
+    check {[dict get $figures stuck_capture] == 1} $figures
+    must_fail {bench_figures bench/lock_window.sp tests/cases/bench/window_pulse_only.spice {window_lag_ps}} \
+        "*window_lag_ps missing*"
+}
+
+test window_stuck_blind {
+    set figures [bench_figures bench/lock_window.sp tests/cases/bench/window_stuck_blind.spice \
+        {window_lag_ps window_lead_ps miss_capture stuck_capture}]
+    check {[dict get $figures miss_capture] == 1} $figures
+    check {[dict get $figures stuck_capture] == 0} $figures
+}
+
+test window_missing_cell {
+    must_fail {bench_figures bench/lock_window.sp tests/cases/bench/ratio_r3_worse.spice {window_lag_ps}} "*"
+}
+
+test window_garbled_cell {
+    must_fail {bench_figures bench/lock_window.sp tests/cases/bench/window_garbled.spice {window_lag_ps}} "*"
+}
