@@ -17,10 +17,10 @@ proc block::window_row {} {
         capture     dfxtp_1         16
         miss_nand   nand2_1         3
         tap_middle  tapvpwrvgnd_1   1
-        lag         dfxtp_1         16
         up_inv      inv_1           3
-        lead        dfxtp_1         16
+        lag         dfxtp_1         16
         dn_inv      inv_1           3
+        lead        dfxtp_1         16
         tap_right   tapvpwrvgnd_1   1
     }
 }
@@ -35,6 +35,18 @@ proc block::pin_down {x y stub_y} {
     gavel::paint m1 [expr {$x - 0.145}] [expr {min($y - 0.115, $stub_y - 0.16)}] \
         [expr {$x + 0.145}] [expr {max($y, $stub_y)}]
     stack $x $stub_y 1 2
+}
+
+# A kit output to the next cell's input on met1 at the input's height, for
+# a clock that must not see the channel's load
+proc block::pin_link {x1 y1 x2 y2} {
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        gavel::paint li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        gavel::paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        gavel::paint m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+    gavel::paint m1 [expr {$x1 - 0.145}] [expr {min($y1, $y2) - 0.115}] [expr {$x1 + 0.145}] [expr {max($y1, $y2) + 0.115}]
+    gavel::paint m1 [expr {$x1 - 0.145}] [expr {$y2 - 0.115}] [expr {$x2 + 0.145}] [expr {$y2 + 0.115}]
 }
 
 proc block::lock_window {folder} {
@@ -62,7 +74,7 @@ proc block::lock_window {folder} {
     set track_y0   -1.20
     set track_pitch 0.80
     set track_width 0.50
-    set nets {UP DN REF ref_b up_early dn_early up_late dn_late dn_in_time up_in_time flag MISS}
+    set nets {UP DN REF ref_b up_early dn_early dn_in_time up_in_time flag MISS}
     set index 0
     foreach net $nets {
         set track($net) [expr {$track_y0 - $index * $track_pitch}]
@@ -87,10 +99,10 @@ proc block::lock_window {folder} {
         ref_inv   A REF      ref_inv   Y ref_b
         capture   CLK ref_b  capture   D flag      capture   Q MISS
         miss_nand A up_in_time miss_nand B dn_in_time miss_nand Y flag
-        lag       CLK up_late  lag     D DN        lag       Q dn_in_time
-        up_inv    A up_early up_inv    Y up_late
-        lead      CLK dn_late  lead    D UP        lead      Q up_in_time
-        dn_inv    A dn_early dn_inv    Y dn_late
+        lag       D DN        lag       Q dn_in_time
+        up_inv    A up_early
+        lead      D UP        lead      Q up_in_time
+        dn_inv    A dn_early
     }
     foreach {instance pin net} $connections {
         set kit $cell_kit($instance)
@@ -99,6 +111,13 @@ proc block::lock_window {folder} {
         gavel::wire m2 0.20 $px $stub_y $px $track($net)
         stack $px $track($net) 2 3
         lappend span($net) $px
+    }
+
+    # clock inverters straight into their flops
+    foreach {inverter flop} {up_inv lag dn_inv lead} {
+        lassign [centre [at $info(inv_1) Y $cell_x($inverter) 0]] x1 y1
+        lassign [centre [at $info(dfxtp_1) CLK $cell_x($flop) 0]] x2 y2
+        pin_link $x1 $y1 $x2 $y2
     }
 
     # ------------------------------------------------------------------------

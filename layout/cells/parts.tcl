@@ -15,5 +15,5 @@ set parts {
     det_buffer      {starved_inverter {-wn 0.84 -wp 1.68 -l 0.15 -swn 0.84 -swp 1.68 -sl 0.15}}
     det_rdet        {resistor_array {-width 0.69 -length 6.1 -segments 2 -count 3 -dummies 1}}
     det_mim         {mim_array {-unit_ff 16.25 -units {4 8 1} -count 3 -dummies 1}}
-    window_delay    {starved_inverter {-wn 0.84 -wp 1.68 -l 0.15 -swn 0.84 -swp 1.68 -sl 0.15}}
+    window_delay    {starved_inverter {-wn 1 -wp 2 -l 0.15 -swn 4 -swp 8 -sl 0.15}}
 }

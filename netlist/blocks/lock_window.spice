@@ -2,13 +2,13 @@
 * lock_window.spice    phase error window and MISS capture
 * ==============================================================================
 
-.include ../gavel_starved_inverter_n0p84_p1p68_l0p15_sn0p84_sp1p68_sl0p15.spice
+.include ../gavel_starved_inverter_n1_p2_l0p15_sn4_sp8_sl0p15.spice
 
 .subckt lock_window VDD VSS UP DN REF MISS
 
 * window delays, starving gates tied on
-xup_delay UP up_early VDD VSS VDD VSS gavel_starved_inverter_n0p84_p1p68_l0p15_sn0p84_sp1p68_sl0p15
-xdn_delay DN dn_early VDD VSS VDD VSS gavel_starved_inverter_n0p84_p1p68_l0p15_sn0p84_sp1p68_sl0p15
+xup_delay UP up_early VDD VSS VDD VSS gavel_starved_inverter_n1_p2_l0p15_sn4_sp8_sl0p15
+xdn_delay DN dn_early VDD VSS VDD VSS gavel_starved_inverter_n1_p2_l0p15_sn4_sp8_sl0p15
 xup_clock up_early VSS VSS VDD VDD up_late sky130_fd_sc_hd__inv_1
 xdn_clock dn_early VSS VSS VDD VDD dn_late sky130_fd_sc_hd__inv_1
 
