@@ -56,7 +56,7 @@ proc block::lock_window {folder} {
     set delay [gavel::part window_delay $folder]
     set inverter_ports {IN OUT VN VP VDD VSS}
     set delay_info [outline $delay $inverter_ports]
-    set pins {inv_1 {A Y} nand2_1 {A B Y} dfxtp_1 {CLK D Q} tapvpwrvgnd_1 {}}
+    set pins {inv_1 {A Y} nand2_1 {A B Y} dfxtp_1 {CLK D Q}}
     foreach {kit names} $pins {
         set info($kit) [outline sky130_fd_sc_hd__$kit $names]
     }
@@ -68,8 +68,8 @@ proc block::lock_window {folder} {
     # Floor plan
     # ------------------------------------------------------------------------
     # One row of kit cells at the top, a channel of met3 tracks under it, and
-    # the two window delays under the channel. Every connection comes down
-    # on a met2 stub to its track.
+    # the two window delays under the channel. Every connection but the two
+    # clocks comes down on a met2 stub to its track.
     set stub_y      0.70
     set track_y0   -1.20
     set track_pitch 0.80
@@ -93,16 +93,22 @@ proc block::lock_window {folder} {
         set cell_kit($instance) $kit
         set x [expr {$x + $sites * 0.46}]
     }
-    set row_right $x
 
     set connections {
-        ref_inv   A REF      ref_inv   Y ref_b
-        capture   CLK ref_b  capture   D flag      capture   Q MISS
-        miss_nand A up_in_time miss_nand B dn_in_time miss_nand Y flag
-        lag       D DN        lag       Q dn_in_time
-        up_inv    A up_early
-        lead      D UP        lead      Q up_in_time
-        dn_inv    A dn_early
+        ref_inv     A     REF
+        ref_inv     Y     ref_b
+        capture     CLK   ref_b
+        capture     D     flag
+        capture     Q     MISS
+        miss_nand   A     up_in_time
+        miss_nand   B     dn_in_time
+        miss_nand   Y     flag
+        up_inv      A     up_early
+        lag         D     DN
+        lag         Q     dn_in_time
+        dn_inv      A     dn_early
+        lead        D     UP
+        lead        Q     up_in_time
     }
     foreach {instance pin net} $connections {
         set kit $cell_kit($instance)
