@@ -45,9 +45,11 @@ the table below.
        starved-inverter delay and pulses MISS for an error of either sign.
        The lock detector counts cycles without MISS (the architecture,
        sections 5 and 6).
-     - Controller bench cases with lead and lag past the window, and a
+     - Rows window_lag and window_lead of the lock_window bench, one for
+       each sign, at three corners (Readout blocks, section 6). The
+       controller bench cases with lead and lag past the window, and a
        transfer run with REF outside the VCO range, which must not assert
-       LOCK. Not yet run.
+       LOCK, are not yet run.
    * - DR2 Detection sized without the sense pin parasitic
      - Rdet of 15 kOhm allowed for 65 fF and 22 fF of block wiring only. A
        0.5 pF pin gives an 8.7 ns time constant and 1.4 time constants of
@@ -235,7 +237,10 @@ The cases, the rules adopted and their state are given in the table below.
        rising edge, and keeps it high while UP or DN stays stuck. The
        lock_window cell and the lock detector are tested together with a
        steady 2 ns lag, which must never assert LOCK.
-     - Not built yet. Pending row ``unbuilt:case:miss_capture``.
+     - Row miss_capture of the lock_window bench, a steady 2 ns lag with
+       MISS high at every REF rising edge, at three corners (Readout
+       blocks, section 6). The run with the lock detector waits for the
+       controller.
    * - C4 Supply row blind to lost lock
      - At ss_hot the loop may settle at 39 MHz at 1.71 V. FB, REP_LO and
        REP_HI still come from one VCO edge, so the ratio and the reading

@@ -62,12 +62,13 @@ on this project's machine. The user time includes the extraction and the
 deck's writing, which take a few seconds. The figures are given in the
 table below.
 
-==========  ==========  ===============  =========  ==============  ===============
-bench       extraction  simulated        CPU time   CPU-s per us    runs in CI
-==========  ==========  ===============  =========  ==============  ===============
-vco         c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
-detector    rc          12 x 75 ns       154 s      171             3
-==========  ==========  ===============  =========  ==============  ===============
+===========  ==========  ===============  =========  ==============  ===============
+bench        extraction  simulated        CPU time   CPU-s per us    runs in CI
+===========  ==========  ===============  =========  ==============  ===============
+vco          c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
+detector     rc          12 x 75 ns       154 s      171             3
+lock_window  rc          25 runs, 1.2 us  377 s      314             3
+===========  ==========  ===============  =========  ==============  ===============
 
 The VCO's extraction with wire resistance (2,447 resistors) took about
 21 CPU-minutes for one run of an earlier version of the bench, five points
@@ -75,6 +76,11 @@ of 1.3 us, some twenty times the capacitance-only run, which is why the VCO
 is extracted with capacitance only (Readout blocks, section 1.3). The detector resolves a few picoseconds and keeps its wire
 resistance. Its cost per microsecond is high because its step is 20 ps, but
 its run is short.
+
+The lock window's run is 22 bisection trials of 36 ns, ten cycles of a
+steady lag and two stuck runs of 86 ns, each from its own operating point.
+Its three corners add about 19 CPU-minutes to ``signoff run
+signoff/readout.toml``, which was not timed as a whole with the cell in it.
 
 4 Budget
 ========
