@@ -12,9 +12,9 @@ xdut vdd 0 up dn ref miss lock_window
 vdd  vdd  0 {vdd}
 cmiss miss 0 5f
 
-* Ideal PFD pulses and REF at 40 MHz, drawn from 0 to 1 and scaled to the
-* supply. REF rises at 10 ns, UP with it and DN with FB, and both fall
-* together 0.7 ns after the later one, the PFD's reset overlap.
+* Ideal PFD pulses and REF at 40 MHz. REF rises at 10 ns, UP with it and DN
+* with FB, and both fall together 0.7 ns after the later one, the PFD's
+* reset overlap.
 vref ref 0 pulse(0 {vdd} 10n 50p 50p 12.45n 25n)
 vup  up  0 pulse(0 {vdd} 10n 50p 50p 0.7n 25n)
 vdn  dn  0 pulse(0 {vdd} 10n 50p 50p 0.7n 25n)
@@ -31,8 +31,10 @@ vdn  dn  0 pulse(0 {vdd} 10n 50p 50p 0.7n 25n)
 * stays quiet and 512 ps flags.
 *
 * miss_capture holds a steady 2 ns lag over ten cycles, stuck_capture UP
-* rising at 10 ns and never falling, then DN the same, over four. Each is 1 only when MISS is
-* high at every REF rising edge after the first.
+* rising at 10 ns and never falling, then DN the same, over four. Each is 1
+* only when MISS is high at every REF rising edge after the first.
+*
+* Every run starts with reset, so no state of a run carries into the next.
 
 .control
 set num_threads=1
