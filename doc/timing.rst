@@ -79,8 +79,11 @@ its run is short.
 
 The lock window's run is 22 bisection trials of 36 ns, ten cycles of a
 steady lag and two stuck runs of 86 ns, each from its own operating point.
-Its three corners add about 19 CPU-minutes to ``signoff run
-signoff/readout.toml``, which was not timed as a whole with the cell in it.
+Its three corners add about 22 CPU-minutes to ``signoff run
+signoff/readout.toml``. That run, with the VCO, the detector and the lock
+window, held to two cores by ``taskset -c 0,1``, took 1,297 s of wall time
+and 36 CPU-minutes of user time, of which its spec check took 1,219 s. The
+whole .ci/run was not timed with the cell in it.
 
 4 Budget
 ========
