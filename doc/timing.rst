@@ -69,6 +69,7 @@ vco          c           5 x 0.9 us       58 s       13              6 (3 corner
 detector     rc          12 x 75 ns       154 s      171             3
 loop_filter  rc          one AC sweep     3.8 s      none            3
 pfd          rc          20 x 31.5 ns     300 s      476             3
+lock_window  rc          25 runs, 1.2 us  377 s      314             3
 ===========  ==========  ===============  =========  ==============  ===============
 
 The VCO's extraction with wire resistance (2,447 resistors) took about
@@ -81,6 +82,14 @@ step and eleven of its dead zone grid with 10 ps, which a 1 ps step of the
 error needs at ff_cold (Readout blocks, section 5.2). Its CPU time was taken
 while the machine ran other benches, and a version with every run at 20 ps
 took 152 s.
+
+The lock window's run is 22 bisection trials of 36 ns, ten cycles of a
+steady lag and two stuck runs of 86 ns, each from its own operating point.
+Its three corners add about 22 CPU-minutes to ``signoff run
+signoff/readout.toml``. That run, with the VCO, the detector and the lock
+window, held to two cores by ``taskset -c 0,1``, took 1,297 s of wall time
+and 36 CPU-minutes of user time, of which its spec check took 1,219 s. The
+whole .ci/run was not timed with the cell in it.
 
 4 Budget
 ========

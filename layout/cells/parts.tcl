@@ -19,4 +19,5 @@ set parts {
     pump_buffer     {diff_pair {-type n -w 2 -l 1 -fingers 2 -rows 2}}
     filter_resistor {resistor_array {-width 0.35 -length 3.55 -segments 4 -count 2 -dummies 1}}
     filter_caps     {mim_bank {-caps_ff {6000 250} -side 30}}
+    window_delay    {starved_inverter {-wn 1 -wp 2 -l 0.15 -swn 4 -swp 8 -sl 0.15}}
 }

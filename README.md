@@ -111,6 +111,7 @@ their design and characterisation.
 | vco | five starved stages, degenerated V-to-I bias with offset current, two buffer stages | vco: fmin and fmax at the pump's compliance limits, Kvco, current |
 | loop_filter | 36 kOhm res_high_po zero resistor, C1 of 6 pF and C2 of 0.25 pF from a MIM bank | loop_filter: zero and C2 pole of the impedance at each corner |
 | pfd | two sky130_fd_sc_hd__dfrtp_1 flip-flops, a NAND2 and a buffer in the reset path, tap cells | pfd: reset overlap, dead zone, mean UP minus DN over -2 to +2 ns and its gain |
+| lock_window | two sampling flops behind starved-inverter window delays, flag NAND, MISS flop on the falling REF edge | lock_window: window for lag and lead, MISS at every REF edge with a steady 2 ns lag and with UP or DN stuck |
 
 The pending list names the blocks that are not built yet. `make
 sizing-report` reruns the loop sizing at each corner's measured Kvco
