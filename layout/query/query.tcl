@@ -1608,24 +1608,23 @@ namespace eval query {
     variable kit_cells {sky130_fd_sc_*}
 }
 
-proc query::kit_cell {cell} {
-    variable kit_cells
-    foreach pattern $kit_cells {
-        if {[string match $pattern $cell]} {
+proc query::matches_any {patterns name} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {
             return 1
         }
     }
     return 0
 }
 
+proc query::kit_cell {cell} {
+    variable kit_cells
+    return [matches_any $kit_cells $cell]
+}
+
 proc query::device_layer {layer} {
     variable device_layers
-    foreach pattern $device_layers {
-        if {[string match $pattern $layer]} {
-            return 1
-        }
-    }
-    return 0
+    return [matches_any $device_layers $layer]
 }
 
 # Point or rect through a transform a b c d e f
