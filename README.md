@@ -104,11 +104,15 @@ the parts of layout/cells/parts.tcl, whose netlists the netlister writes
 beside those of the sweep. Each block's schematic is written by hand in
 netlist/blocks/ and includes the netlists of its parts. The blocks are
 cells of signoff/readout.toml, and the report Readout blocks in doc/ gives
-their design and characterisation.
+their design and characterisation. A res_high_po that sits in a subcell
+extracts as generic poly, so resistor arrays are flattened into their block
+(`gavel::place_flat`).
 
 | block | contents | bench |
 |-------|----------|-------|
 | vco | five starved stages, degenerated V-to-I bias with offset current, two buffer stages | vco: fmin and fmax at the pump's compliance limits, Kvco, current |
+| detector | three drivers, a three-resistor Rdet array, three threshold stages and buffers, replica and self-test units in one MIM array, self-test switch | detector: the two intervals and their ratio over the eleven sweep points, span, nonlinearity, settling, current |
+| charge_pump | cascoded UP and DN mirrors, own 6 uA reference, current-steering switches, unity-gain dummy branch | charge_pump: compliance limits at 1.71 V, Icp, UP and DN mismatch as static phase offset, current |
 | loop_filter | 36 kOhm res_high_po zero resistor, C1 of 6 pF and C2 of 0.25 pF from a MIM bank | loop_filter: zero and C2 pole of the impedance at each corner |
 | pfd | two sky130_fd_sc_hd__dfrtp_1 flip-flops, a NAND2 and a buffer in the reset path, tap cells | pfd: reset overlap, dead zone, mean UP minus DN over -2 to +2 ns and its gain |
 | lock_window | two sampling flops behind starved-inverter window delays, flag NAND, MISS flop on the falling REF edge | lock_window: window for lag and lead, MISS at every REF edge with a steady 2 ns lag and with UP or DN stuck |
