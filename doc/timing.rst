@@ -16,7 +16,10 @@ Makefile print them.
 1 Whole runs
 ============
 
-The wall time of .ci/run and of its parts is given in the table below. The
+Sections 1 and 2 give the times of the primitive library alone, before any
+readout block existed, and section 4 those of main with the six readout
+blocks. The wall time of .ci/run and of its parts is given in the table
+below. The
 two-core column is the .ci/run of a fresh clone under ``taskset -c 0,1``. The
 eight-core column is the .ci/run of a fresh clone of the next commit, and the
 parts that signoff does not time were run one by one in a fresh clone with
@@ -94,24 +97,25 @@ whole .ci/run was not timed with the cell in it.
 4 Budget
 ========
 
-The .ci/run of a fresh clone at the commit that added the VCO and the
-detector took 509 s of wall time on eight cores and 22 CPU-minutes of user
-time. Of its parts, ``signoff run signoff/primitives.toml`` took 48 s and
-``signoff run signoff/readout.toml`` 368 s, of which the readout's spec
-check took 308 s and its starving-device fault 59 s. The 22 CPU-minutes sit
-well inside the 120 CPU-minutes of a two-core CI run. The transfer run will
-dominate the budget to come, and the budget table of the architecture,
-section 8, is to be rewritten from the first timed extracted transfer run,
-which does not exist yet.
+The .ci/run of a fresh clone of main with all six readout blocks (the
+commit that lists every block in the README), held to two cores by
+``taskset -c 0,1`` on this project's machine, took 35 minutes of wall time
+and 61 CPU-minutes. Its parts are given in the table below.
 
-``make check`` in a worktree with the loop filter added, on the same machine
-shared with two other jobs, took 473 s of wall time. Of its parts
-``signoff run signoff/primitives.toml`` took 70 s with the four MIM bank
-sweep points, and ``signoff run signoff/readout.toml`` 288 s, of which the
-spec check took 238 s. The loop filter's bench adds about 12 CPU-seconds
-over its three corners.
+=======================================  ===========
+run                                      2 cores
+=======================================  ===========
+make check, whole                        2,108 s
+signoff run signoff/primitives.toml      101 s
+signoff run signoff/readout.toml         1,850 s
+  of which the spec check                1,766 s
+  of which the starving-device fault     83 s
+signoff run signoff/pierce.toml          1 s
+=======================================  ===========
 
-With the PFD added, ``signoff run signoff/readout.toml -j 2`` took 860 s of
-wall time while other runs shared the machine, of which the spec
-check took 775 s and the starving-device fault 84 s. The whole .ci/run was
-not timed at that commit.
+The readout's spec check is mostly the lock window (about 22 CPU-minutes
+over its three corners), the PFD (about 15) and the charge pump with its
+30 samples. CI fits the 60 minutes on two cores with 25 minutes to spare,
+which the transfer run of the next issue will not fit into as it stands:
+its budget is to be rewritten from the first timed extracted transfer run,
+as the architecture, section 8, asks, before further benches are added.
