@@ -259,7 +259,7 @@ proc block::vco {folder} {
     }
     foreach x $buffer_xs {
         foreach {ring_at rail_at} [list $buffer_vdd_y $vdd_y $buffer_vss_y $vss_y] {
-            block::drop [expr {$x + 2.6}] $ring_at $rail_at
+            block::rail_drop [expr {$x + 2.6}] $ring_at $rail_at
         }
     }
 
@@ -282,7 +282,7 @@ proc block::vco {folder} {
 
 # Joins a tap ring's met1 at x, y to a met3 rail at x, rail_y, on met4 when
 # the two lie apart
-proc block::drop {x y rail_y} {
+proc block::rail_drop {x y rail_y} {
     if {abs($y - $rail_y) < 0.01} {
         gavel::via_at {via1 via2} $x $y
         return
