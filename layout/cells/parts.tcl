@@ -20,4 +20,5 @@ set parts {
     filter_resistor {resistor_array {-width 0.35 -length 3.55 -segments 4 -count 2 -dummies 1}}
     filter_caps     {mim_bank {-caps_ff {6000 250} -side 30}}
     window_delay    {starved_inverter {-wn 1 -wp 2 -l 0.15 -swn 4 -swp 8 -sl 0.15}}
+    preset_divider  {resistor_array {-width 0.35 -length 20 -segments 2 -count 4 -dummies 1}}
 }
