@@ -15,11 +15,11 @@
 * Loop
 * ------------------------------------------------------------------------------
 xvco      VDD VSS vctrl EN_VCO vco_edge vco
-xdetector VDD VSS vco_edge SENSE SELFTEST fb rep_lo rep_hi detector
-xpfd      VDD VSS REF fb up dn pfd
+xdetector VDD VSS vco_edge SENSE SELFTEST fb_edge lo_edge hi_edge detector
+xpfd      VDD VSS REF fb_edge up dn pfd
 xpump     VDD VSS up dn EN_CP vctrl charge_pump
 xfilter   vctrl VSS loop_filter
-xwindow   VDD VSS up dn REF miss lock_window
+xwindow   VDD VSS up dn REF miss_flag lock_window
 
 * ------------------------------------------------------------------------------
 * VCTRL preset
@@ -35,10 +35,12 @@ xpass_p   vctrl preset_n preset_tap VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * ------------------------------------------------------------------------------
 * Output buffers
 * ------------------------------------------------------------------------------
-xout_fb   fb       VSS VSS VDD VDD FB      sky130_fd_sc_hd__buf_2
-xout_lo   rep_lo   VSS VSS VDD VDD REP_LO  sky130_fd_sc_hd__buf_2
-xout_hi   rep_hi   VSS VSS VDD VDD REP_HI  sky130_fd_sc_hd__buf_2
-xout_vco  vco_edge VSS VSS VDD VDD VCO_OUT sky130_fd_sc_hd__buf_2
-xout_miss miss     VSS VSS VDD VDD MISS    sky130_fd_sc_hd__buf_2
+* SPICE names are case-blind, so the inner edges carry names apart from the
+* ports that buffer them.
+xout_fb   fb_edge   VSS VSS VDD VDD FB      sky130_fd_sc_hd__buf_2
+xout_lo   lo_edge   VSS VSS VDD VDD REP_LO  sky130_fd_sc_hd__buf_2
+xout_hi   hi_edge   VSS VSS VDD VDD REP_HI  sky130_fd_sc_hd__buf_2
+xout_vco  vco_edge  VSS VSS VDD VDD VCO_OUT sky130_fd_sc_hd__buf_2
+xout_miss miss_flag VSS VSS VDD VDD MISS    sky130_fd_sc_hd__buf_2
 
 .ends
