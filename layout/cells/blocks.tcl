@@ -5,7 +5,7 @@
 set root [file normalize [file dirname [info script]]/../..]
 
 # Blocks in drawing order, each drawn by block::NAME in layout/cells/NAME.tcl
-set blocks {vco detector charge_pump loop_filter pfd lock_window}
+set blocks {vco detector charge_pump loop_filter pfd lock_window readout}
 
 if {[catch {
     foreach file [lsort [glob $root/layout/gavel/*.tcl]] {
