@@ -424,12 +424,11 @@ proc block::readout {folder} {
         gavel::wire m2 0.3 [expr {$edge - 0.1}] $line($port) [expr {$upper_x + 0.2}] $line($port)
         top::stack $upper_x $line($port) 2 3
     }
-    gavel::wire m3 0.3 $upper_x $line(N1) $upper_x $line(P4)
+    gavel::wire m3 0.5 $upper_x $line(N1) $upper_x $line(P4)
     foreach port {N2 P3 N4} {
         gavel::wire m2 0.3 [expr {$edge - 0.1}] $line($port) [expr {$tap_col + 0.2}] $line($port)
         top::stack $tap_col $line($port) 2 3
     }
-    gavel::wire m3 0.3 $tap_col $line(N2) $tap_col $tap_y
     gavel::wire m2 0.3 [expr {$edge - 0.1}] $line(P1) [expr {$vdd_col + 0.2}] $line(P1)
     top::stack $vdd_col $line(P1) 2 4
     gavel::wire m4 0.4 $vdd_col $line(P1) $vdd_col $pump_vdd_y
@@ -455,7 +454,7 @@ proc block::readout {folder} {
     set foot_y -42.2
     gavel::path m2 0.3 [list $x $y $x $foot_y $foot_col $foot_y]
     top::stack $foot_col $foot_y 2 3
-    gavel::wire m3 0.3 $foot_col $foot_y $foot_col $line(N3)
+    gavel::wire m3 0.5 $foot_col $foot_y $foot_col $line(N3)
     lassign $foot_gate x y
     top::stack $x $y 2 4
     gavel::wire m4 0.4 $x $y $x $bottom
@@ -472,7 +471,8 @@ proc block::readout {folder} {
         gavel::wire m2 0.2 $x $y $x $vctrl_y
         top::stack $x $vctrl_y 2 3
     }
-    gavel::wire m3 0.3 $tap_col $tap_y [lindex $p_source 0] $tap_y
+    gavel::wire m3 0.5 $tap_col $line(N2) $tap_col [expr {$tap_y + 0.15}]
+    gavel::path m3 0.3 [list $tap_col $tap_y [lindex $p_source 0] $tap_y]
     top::label preset_tap m3 92.0 [expr {$tap_y - 0.15}] 92.3 [expr {$tap_y + 0.15}]
     set vctrl_x [lindex $pass_drain 0]
     gavel::wire m3 0.3 $vctrl_x $vctrl_y [lindex $p_drain 0] $vctrl_y
