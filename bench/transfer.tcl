@@ -10,13 +10,14 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # ------------------------------------------------------------------------------
 
 # Times in ns. PRESET charges the 6 pF loop capacitor through about 25 kOhm
-# for 1 us before the pump takes over. Each switch closes 17 ns after a REF
-# rising edge, while SENSE is low and settled, so no charge is shared.
+# for 1 us before the pump takes over, and the loop then has 1.9 us to lock
+# before the sweep. Each switch closes 20 ns after a REF rising edge, while
+# SENSE is low and settled, so it shares no charge.
 set period       25.0
 set ref_delay    5.0
 set enable       100.0
 set release      1100.0
-set sweep_start  2522.0
+set sweep_start  3025.0
 set cycles       6
 set discarded    2
 set points       11
