@@ -13,20 +13,21 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # for 1 us before the pump takes over, and the loop then has 1.9 us to lock
 # before the sweep. Each switch closes 20 ns after a REF rising edge, while
 # SENSE is low and settled, so it shares no charge.
-set period       25.0
-set ref_delay    5.0
-set enable       100.0
-set release      1100.0
-set sweep_start  3025.0
-set cycles       6
-set discarded    2
-set points       11
-set base_ff      48.75
-set step_ff      3.25
-set pin_ff       50
-set load_ff      10
-set max_step_ps  50
-set tail         2.0
+set period           25.0
+set ref_delay        5.0
+set enable           100.0
+set ramp             1.0
+set release          1100.0
+set sweep_start      3025.0
+set cycles           6
+set discarded        2
+set points           11
+set base_ff          48.75
+set step_ff          3.25
+set pin_ff           50
+set load_ff          10
+set max_step_ps      50
+set tail             2.0
 set calibration_temp 27
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
@@ -41,10 +42,9 @@ for {set point 0} {$point < $points} {incr point} {
 # ------------------------------------------------------------------------------
 
 proc deck_text {temp} {
-    global env period ref_delay enable release sweep_start cycles points base_ff step_ff
+    global env period ref_delay enable ramp release sweep_start cycles points base_ff step_ff
     global pin_ff load_ff max_step_ps stop sweep_end calibration_temp
 
-    set ramp 1.0
     set high [expr {$period / 2 - 0.05}]
     lappend lines "transfer sweep of the readout at $temp C" \
         ".include $env(SIGNOFF_HEADER)" \
@@ -132,13 +132,13 @@ proc finish_run {pipe folder temp} {
 }
 
 proc edge_list {waveform idd_ua} {
-    global env enable sweep_start cycles discarded cs_list
+    global env enable ramp sweep_start cycles discarded cs_list
     set level [expr {$env(SIGNOFF_VDD) / 2.0}]
     set times {}
     foreach time [dict get $waveform time] {
         lappend times [expr {1e9 * $time}]
     }
-    set run [dict create enable $enable sweep [list $sweep_start $cycles $discarded] cs $cs_list idd_ua $idd_ua]
+    set run [dict create enable [expr {$enable + $ramp / 2}] sweep [list $sweep_start $cycles $discarded] cs $cs_list idd_ua $idd_ua]
     foreach {signal column} {ref v(ref) vco_fb v(xdut.fb_edge) rep_lo v(rep_lo) fb v(fb) rep_hi v(rep_hi)} {
         if {![dict exists $waveform $column]} {
             error "no column $column in the waveforms"

@@ -254,13 +254,15 @@ proc transfer_ideal_run {temp} {
 }
 
 # Each closed switch must add one 3.25 fF step to SENSE and none to the
-# replicas. The ideal comparators bend the ratio by about 0.3 fF, so the
+# replicas. The line locks fb from the first REF edge after the enable's
+# crossing at 100.5 ns. The ideal comparators bend the ratio by about 0.3 fF, so the
 # steps are held to 10 %.
 test transfer_ideal_driver {
     foreach temp {27 125} {
         set figures [transfer_ideal_run $temp]
         set folder [dict get $figures folder]
         check {[dict get $figures lock_held] == 1} $figures
+        check {[near [dict get $figures lock_time_us] 0.0045]} $figures
         check {[near [dict get $figures idd_ua] 1800.0 0.01]} $figures
         check {[near [dict get $figures temp_drift_ff] 0.0]} $figures
         check {[dict get $figures nonlinearity_ff] < 0.65} $figures
