@@ -183,15 +183,22 @@ proc transfer::nearest {edges time} {
 
 # Phase error of each REF cycle in ps, from the internal fb edges whose
 # nearest REF edge is that cycle's. A cycle without such an edge has no
-# error (""), and of several edges the largest error is kept.
+# error (""), and of several edges the largest error is kept. Edges more
+# than half a period before the first REF edge or after the last belong to
+# no recorded cycle and are left out.
 proc transfer::phase_errors {ref vco_fb} {
     set errors [lrepeat [llength $ref] ""]
+    if {[llength $ref] < 2} {
+        error "fewer than two REF edges"
+    }
+    set half [expr {([lindex $ref end] - [lindex $ref 0]) / ([llength $ref] - 1) / 2.0}]
     set index 0
     foreach edge $vco_fb {
         while {$index + 1 < [llength $ref] && abs([lindex $ref $index+1] - $edge) < abs([lindex $ref $index] - $edge)} {
             incr index
         }
         set error_ps [expr {1000.0 * ($edge - [lindex $ref $index])}]
+        if {abs($error_ps) > 1000.0 * $half} continue
         set kept [lindex $errors $index]
         if {$kept eq "" || abs($error_ps) > abs($kept)} {
             lset errors $index $error_ps

@@ -85,6 +85,18 @@ test transfer_hand_calculation {
 # Lock window
 # ------------------------------------------------------------------------------
 
+# Edges 20 ns before the first REF edge and after the last belong to no
+# cycle, and of two edges on one cycle the larger error is kept
+test transfer_phase_errors {
+    set errors [transfer::phase_errors {5.0 30.0 55.0} {-15.0 5.01 30.02 29.95 55.03 75.0}]
+    check {[llength $errors] == 3} $errors
+    foreach error_ps $errors expected {10.0 -50.0 30.0} {
+        check {[near $error_ps $expected]} $errors
+    }
+    set errors [transfer::phase_errors {5.0 30.0 55.0} {30.02}]
+    check {[lindex $errors 0] eq "" && [lindex $errors 2] eq ""} $errors
+}
+
 test transfer_linear {
     set figures [transfer_figures linear]
     check {[dict get $figures lock_held] == 1} $figures
