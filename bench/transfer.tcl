@@ -171,16 +171,27 @@ proc main {} {
         lappend labels calibration
         set pipes(calibration) [start_run $folder/calibration $calibration_temp]
     }
+
+    # Both runs are waited for before either one's failure is raised
     set runs {}
+    set failures {}
     foreach label $labels {
         set run_temp [expr {$label eq "corner" ? $temp : $calibration_temp}]
-        lassign [finish_run $pipes($label) $folder/$label $run_temp] waveform idd_ua
-        set run [edge_list $waveform $idd_ua]
-        transfer::write_edges $folder/$label/edges.txt $run "rising edges of the $label run at $run_temp C, written by bench/transfer.tcl"
-        dict set runs $label $run
-        set handle [open $folder/$label/cpu.txt]
-        puts "$label run at $run_temp C: [string trim [read $handle]] for ${stop} ns"
-        close $handle
+        set code [catch {
+            lassign [finish_run $pipes($label) $folder/$label $run_temp] waveform idd_ua
+            set run [edge_list $waveform $idd_ua]
+            transfer::write_edges $folder/$label/edges.txt $run "rising edges of the $label run at $run_temp C, written by bench/transfer.tcl"
+            dict set runs $label $run
+            set handle [open $folder/$label/cpu.txt]
+            puts "$label run at $run_temp C: [string trim [read $handle]] for ${stop} ns"
+            close $handle
+        } message]
+        if {$code} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
     }
     if {[llength $labels] == 1} {
         dict set runs calibration [dict get $runs corner]
