@@ -112,8 +112,9 @@ proc finish_run {pipe folder temp} {
     set handle [open $folder/run.log]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^\s*Error.*|.*[Tt]imestep too small.*|.*could not find.*|.*aborted.*|.*failed.*} $log line]} {
-        error "ngspice reported '[string trim $line]' in $folder"
+    set trouble [transfer::log_trouble $log]
+    if {$trouble ne ""} {
+        error "ngspice reported '$trouble' in $folder"
     }
     set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log]
     if {[llength $temps] < 4 || abs([lindex $temps end] - $temp) > 1e-6} {

@@ -73,6 +73,16 @@ proc transfer::rising_edges {times values level} {
     return $edges
 }
 
+# First line of an ngspice log that voids the run, or "". A failed dynamic
+# gmin step is followed by true gmin stepping, so of the failures only a
+# failed measure counts.
+proc transfer::log_trouble {log} {
+    if {[regexp -line {^\s*Error.*|.*[Tt]imestep too small.*|.*could not find.*|.*aborted.*|.*meas.*failed.*} $log line]} {
+        return [string trim $line]
+    }
+    return ""
+}
+
 # ------------------------------------------------------------------------------
 # Edge lists
 # ------------------------------------------------------------------------------

@@ -56,6 +56,19 @@ test transfer_crossing_empty {
 }
 
 # ------------------------------------------------------------------------------
+# Simulator log
+# ------------------------------------------------------------------------------
+
+test transfer_log_trouble {
+    set settled "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    check {[transfer::log_trouble $settled] eq ""}
+    foreach line {"Error: unknown subckt: xdut" "doAnalyses: TRAN:  Timestep too small; time = 1e-06" \
+            "run simulation(s) aborted" "meas tran supply failed!"} {
+        check {[transfer::log_trouble $settled$line\n] eq $line} $line
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------
 
