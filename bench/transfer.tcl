@@ -81,12 +81,12 @@ proc deck_text {temp} {
     # record that the two runs hold the same mismatch sample
     lappend lines "" ".control" "set num_threads=1" \
         "option temp=$calibration_temp" "op" "wrdata sample.txt all" \
-        "save v(ref) v(xdut.fb_edge) v(rep_lo) v(fb) v(rep_hi) v(xdut.vctrl) i(vdd)" \
+        "save v(ref) v(xdut.fb_pfd) v(rep_lo) v(fb) v(rep_hi) v(xdut.vctrl) i(vdd)" \
         "option temp=$temp" \
         "tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p" \
         "meas tran supply avg i(vdd) from=${sweep_start}n to=${sweep_end}n" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata waves.txt v(ref) v(xdut.fb_edge) v(rep_lo) v(fb) v(rep_hi) v(xdut.vctrl)" \
+        "wrdata waves.txt v(ref) v(xdut.fb_pfd) v(rep_lo) v(fb) v(rep_hi) v(xdut.vctrl)" \
         ".endc" "" ".end"
     return [join $lines \n]\n
 }
@@ -140,7 +140,7 @@ proc edge_list {waveform idd_ua} {
         lappend times [expr {1e9 * $time}]
     }
     set run [dict create enable [expr {$enable + $ramp / 2}] sweep [list $sweep_start $cycles $discarded] cs $cs_list idd_ua $idd_ua]
-    foreach {signal column} {ref v(ref) vco_fb v(xdut.fb_edge) rep_lo v(rep_lo) fb v(fb) rep_hi v(rep_hi)} {
+    foreach {signal column} {ref v(ref) vco_fb v(xdut.fb_pfd) rep_lo v(rep_lo) fb v(fb) rep_hi v(rep_hi)} {
         if {![dict exists $waveform $column]} {
             error "no column $column in the waveforms"
         }

@@ -291,16 +291,18 @@ proc block::readout {folder} {
     # Detector outputs and their buffers
     # ------------------------------------------------------------------------
     # One buffer under each output port, so the three edges see the same
-    # wire. The row's VGND rail lies 1.1 um over the lock window's VPWR.
+    # wire, and left of it a second buffer on the same input: the PFD's for
+    # FB and an unused one for each replica. The row's VGND rail lies 1.1 um
+    # over the lock window's VPWR.
     set buffer_y 60.6
     set cells {}
-    foreach port {FB REP_LO REP_HI} {
+    foreach port {FB REP_LO REP_HI} second {pfd_fb load_lo load_hi} {
         lassign [top::pin detector $port] ox
         set bx [expr {$ox - 0.23}]
-        set row [top::kit_row [expr {$bx - 0.46}] $buffer_y [list tap_[string tolower $port] tapvpwrvgnd_1 out_[string tolower $port] buf_2]]
+        set row [top::kit_row [expr {$bx - 0.46 - 1.84}] $buffer_y [list $second buf_2 tap_[string tolower $port] tapvpwrvgnd_1 out_[string tolower $port] buf_2]]
         set cells [dict merge $cells $row]
+        set twin($port) $second
     }
-    set row_left [expr {[lindex [top::pin detector FB] 0] - 0.23 - 0.46}]
     set row_right [expr {[lindex [top::pin detector REP_HI] 0] - 0.23 + 1.84}]
     gavel::paint m1 [expr {$vss_x - 0.4}] [expr {$buffer_y - 0.24}] $row_right [expr {$buffer_y + 0.24}]
     gavel::paint m1 [expr {$vdd_x - 0.4}] [expr {$buffer_y + 2.48}] $row_right [expr {$buffer_y + 2.96}]
@@ -315,6 +317,9 @@ proc block::readout {folder} {
         top::stack $ax $ay 0 4
         gavel::wire m4 0.4 $ax $ay $ax $port_y2
         top::label $net m4 [expr {$ax - 0.2}] 63.0 [expr {$ax + 0.2}] 63.4
+        lassign [top::kit_pin $cells $twin($port) A $buffer_y] tx ty
+        top::stack $tx $ty 0 1
+        gavel::paint m1 $tx [expr {$ty - 0.115}] $ax [expr {$ty + 0.115}]
         set input($port) [list $ax $ay]
         set output($port) [top::kit_pin $cells $instance X $buffer_y]
     }
@@ -333,10 +338,13 @@ proc block::readout {folder} {
     gavel::wire m2 0.3 $x $y $right $y
     dict set ports REP_HI [list m2 [expr {$right - 0.4}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]]
 
-    # FB branch to the PFD, left on met4 under the detector and down
-    lassign $input(FB) fb_x
+    # FB to the PFD from its own buffer, left on met4 under the detector and
+    # down
+    lassign [top::kit_pin $cells pfd_fb X $buffer_y] fx fy
+    top::stack $fx $fy 0 4
     lassign [top::pin pfd FB] px py
-    gavel::path m4 0.4 [list $fb_x $branch_y $px $branch_y $px $py]
+    gavel::path m4 0.4 [list $fx $fy $fx $branch_y $px $branch_y $px $py]
+    top::label fb_pfd m4 [expr {$fx - 0.2}] 63.0 [expr {$fx + 0.2}] 63.4
     top::stack $px $py 3 4
 
     # ------------------------------------------------------------------------

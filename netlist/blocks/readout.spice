@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 xvco      VDD VSS vctrl EN_VCO vco_edge vco
 xdetector VDD VSS vco_edge SENSE SELFTEST fb_edge lo_edge hi_edge detector
-xpfd      VDD VSS REF fb_edge up dn pfd
+xpfd      VDD VSS REF fb_pfd up dn pfd
 xpump     VDD VSS up dn EN_CP vctrl charge_pump
 xfilter   vctrl VSS loop_filter
 xwindow   VDD VSS up dn REF miss_flag lock_window
@@ -36,10 +36,15 @@ xpass_p   vctrl preset_n preset_tap VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * Output buffers
 * ------------------------------------------------------------------------------
 * SPICE names are case-blind, so the inner edges carry names apart from the
-* ports that buffer them.
+* ports that buffer them. The PFD takes FB through a buffer of its own, and
+* each replica edge drives an equal unused buffer, so the three edges carry
+* the same load and the PFD's wire stays off the sense path.
 xout_fb   fb_edge   VSS VSS VDD VDD FB      sky130_fd_sc_hd__buf_2
+xpfd_fb   fb_edge   VSS VSS VDD VDD fb_pfd  sky130_fd_sc_hd__buf_2
 xout_lo   lo_edge   VSS VSS VDD VDD REP_LO  sky130_fd_sc_hd__buf_2
+xload_lo  lo_edge   VSS VSS VDD VDD lo_load sky130_fd_sc_hd__buf_2
 xout_hi   hi_edge   VSS VSS VDD VDD REP_HI  sky130_fd_sc_hd__buf_2
+xload_hi  hi_edge   VSS VSS VDD VDD hi_load sky130_fd_sc_hd__buf_2
 xout_vco  vco_edge  VSS VSS VDD VDD VCO_OUT sky130_fd_sc_hd__buf_2
 xout_miss miss_flag VSS VSS VDD VDD MISS    sky130_fd_sc_hd__buf_2
 

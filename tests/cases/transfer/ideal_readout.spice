@@ -4,9 +4,9 @@
 * Written by hand. REF is delayed by a matched line of 24.53 ns, so the VCO
 * edge leads the next REF edge by 470 ps, and each path charges its node
 * through 4 kOhm from an ideal driver. The threshold stages and their
-* 1 kOhm, 200 fF outputs are alike in the three paths, and every port is
-* driven by an ideal buffer. R3 across the supply draws 1800 uA, and the
-* paths draw nothing from VDD. The sense interval is
+* 1 kOhm, 200 fF outputs are alike in the three paths, and every port and
+* the PFD's input fb_pfd are driven by ideal buffers. R3 across the supply
+* draws 1800 uA, and the paths draw nothing from VDD. The sense interval is
 * 4 kOhm ln 2 (Cs + 50 fF - 90 fF), 2.77 ps/fF, over a span of
 * 4 kOhm ln 2 50 fF (138.6 ps), so every reading equals Cs and the
 * nonlinearity is only the simulation's error. VCTRL stays at 0.72 V.
@@ -30,6 +30,7 @@ Clo_out lo_edge  VSS   200f
 Rhi_out hi_step  hi_edge 1k
 Chi_out hi_edge  VSS   200f
 Efb     FB       VSS   fb_edge VSS 1
+Epfd    fb_pfd   VSS   fb_edge VSS 1
 Elo     REP_LO   VSS   lo_edge VSS 1
 Ehi     REP_HI   VSS   hi_edge VSS 1
 Evco    VCO_OUT  VSS   vco_edge VSS 2
