@@ -12,7 +12,10 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # Times in ns. PRESET charges the 6 pF loop capacitor through about 25 kOhm
 # for 1 us before the pump takes over, and the loop then has 1.9 us to lock
 # before the sweep. Each switch closes 20 ns after a REF rising edge, while
-# SENSE is low and settled, so it shares no charge.
+# SENSE is low and settled, so it shares no charge. A maximum step of 50 ps
+# scattered the intervals of one point by 2 to 3 ps from cycle to cycle and
+# moved the ratio by up to 2.7 ps of span against 25 ps (report Run times,
+# section 5), so the run takes 25 ps.
 set period           25.0
 set ref_delay        5.0
 set enable           100.0
@@ -26,7 +29,7 @@ set base_ff          48.75
 set step_ff          3.25
 set pin_ff           50
 set load_ff          10
-set max_step_ps      50
+set max_step_ps      25
 set tail             2.0
 set calibration_temp 27
 
