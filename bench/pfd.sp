@@ -8,7 +8,7 @@ pfd reset overlap, dead zone and gain
 * ------------------------------------------------------------------------------
 
 .param error = 0
-.param load = 10f
+.param load = 40f
 .param supply = {vdd}
 
 xdut vdd 0 ref fb up dn pfd
@@ -22,7 +22,10 @@ vref ref 0 pulse(0 {supply} 3n 20p 20p 12.48n 25n)
 vfb  fb  0 pwl(0 0 3n 0 3.02n {supply} 15.5n {supply} 15.52n 0
 + {28n + error} 0 {28.02n + error} {supply})
 
-* Charge pump switch gates and the lock window inputs
+* Charge pump switch gates and the lock window inputs. In the readout each
+* output charges 40 fF from outside the PFD, its extracted wiring through the
+* pump and the lock window with the gates it reaches, measured on the
+* readout's rc netlist (Readout blocks, section 5.2).
 cup up 0 {load}
 cdn dn 0 {load}
 
