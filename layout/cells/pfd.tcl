@@ -17,17 +17,17 @@ namespace eval block::kit {
     variable row {
         tap0   tapvpwrvgnd_1 0
         up     dfrtp_1       0
-        up_out buf_4         0
+        up_out buf_8         0
         tap1   tapvpwrvgnd_1 0
         both   nand2_1       0
-        delay  buf_1         0
+        delay  buf_2         0
         tap2   tapvpwrvgnd_1 0
-        dn_out buf_4         h
+        dn_out buf_8         h
         dn     dfrtp_1       h
         tap3   tapvpwrvgnd_1 0
     }
     variable width
-    array set width {tapvpwrvgnd_1 0.46 dfrtp_1 9.20 nand2_1 1.38 buf_1 1.38 buf_4 2.76}
+    array set width {tapvpwrvgnd_1 0.46 dfrtp_1 9.20 nand2_1 1.38 buf_2 1.84 buf_8 5.52}
 
     # Pin access points in cell coordinates, each an mcon and via1 stack on
     # the pin's li, apart from RESET_B, whose via1 lands on the cell's own
@@ -41,10 +41,10 @@ namespace eval block::kit {
         nand2_1,A        {1.145 1.190 li}
         nand2_1,B        {0.225 1.190 li}
         nand2_1,Y        {0.685 0.680 li}
-        buf_1,A          {0.230 1.190 li}
-        buf_1,X          {1.140 1.870 li}
-        buf_4,A          {0.235 1.190 li}
-        buf_4,X          {1.100 1.995 li}
+        buf_2,A          {0.230 1.190 li}
+        buf_2,X          {1.145 1.870 li}
+        buf_8,A          {0.235 1.190 li}
+        buf_8,X          {1.940 1.995 li}
     }
 }
 
@@ -111,18 +111,18 @@ proc block::pfd {folder} {
     set ref_pin    [kit::pin dfrtp_1 $at(up) CLK]
     set up_q       [kit::pin dfrtp_1 $at(up) Q]
     set up_reset   [kit::pin dfrtp_1 $at(up) RESET_B]
-    set up_in      [kit::pin buf_4 $at(up_out) A]
-    set up_pin     [kit::pin buf_4 $at(up_out) X]
+    set up_in      [kit::pin buf_8 $at(up_out) A]
+    set up_pin     [kit::pin buf_8 $at(up_out) X]
     set fb_pin     [kit::pin dfrtp_1 $at(dn) CLK 1]
     set dn_q       [kit::pin dfrtp_1 $at(dn) Q 1]
     set dn_reset   [kit::pin dfrtp_1 $at(dn) RESET_B 1]
-    set dn_in      [kit::pin buf_4 $at(dn_out) A 1]
-    set dn_pin     [kit::pin buf_4 $at(dn_out) X 1]
+    set dn_in      [kit::pin buf_8 $at(dn_out) A 1]
+    set dn_pin     [kit::pin buf_8 $at(dn_out) X 1]
     set both_up    [kit::pin nand2_1 $at(both) B]
     set both_dn    [kit::pin nand2_1 $at(both) A]
     set both_out   [kit::pin nand2_1 $at(both) Y]
-    set delay_in   [kit::pin buf_1 $at(delay) A]
-    set delay_out  [kit::pin buf_1 $at(delay) X]
+    set delay_in   [kit::pin buf_2 $at(delay) A]
+    set delay_out  [kit::pin buf_2 $at(delay) X]
 
     # ------------------------------------------------------------------------
     # Wiring

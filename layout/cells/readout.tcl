@@ -342,7 +342,7 @@ proc block::readout {folder} {
     # ------------------------------------------------------------------------
     # MISS buffer, at the end of the PFD's row
     # ------------------------------------------------------------------------
-    set pfd_end [expr {61.2 + 28.52}]
+    set pfd_end [expr {61.2 + 34.50}]
     set miss_row [top::kit_row $pfd_end 29.8 {tap_miss tapvpwrvgnd_1 out_miss buf_2 tap_miss_end tapvpwrvgnd_1}]
     set miss_end [expr {$pfd_end + 0.46 + 1.84 + 0.46}]
     gavel::paint m1 [expr {$pfd_end - 0.2}] 29.56 $miss_end 30.04
