@@ -71,7 +71,7 @@ bench        extraction  simulated        CPU time   CPU-s per us    runs in CI
 vco          c           5 x 0.9 us       58 s       13              6 (3 corners, 2 supplies)
 detector     rc          12 x 75 ns       154 s      171             3
 loop_filter  rc          one AC sweep     3.8 s      none            3
-pfd          rc          20 x 31.5 ns     300 s      476             3
+pfd          rc          20 x 31.5 ns     629 s      998             3
 lock_window  rc          25 runs, 1.2 us  377 s      314             3
 ===========  ==========  ===============  =========  ==============  ===============
 
@@ -82,9 +82,11 @@ is extracted with capacitance only (Readout blocks, section 1.3). The
 detector resolves a few picoseconds and keeps its wire resistance. Its cost per microsecond is high because its step is 20 ps, but
 its run is short. The pfd bench runs nine points of its sweep with a 20 ps
 step and eleven of its dead zone grid with 10 ps, which a 1 ps step of the
-error needs at ff_cold (Readout blocks, section 5.2). Its CPU time was taken
-while the machine ran other benches, and a version with every run at 20 ps
-took 152 s.
+error needs at ff_cold (Readout blocks, section 5.2). With buf_1 outputs it
+took 300 s, and a version with every run at 20 ps took 152 s. The buf_8
+outputs and the buf_2 reset delay (Readout blocks, section 5.1) raised the
+PFD's wiring resistors from 665 to 1,141 and the run to the 629 s of the
+table. Both times were taken while the machine ran other benches.
 
 The lock window's run is 22 bisection trials of 36 ns, ten cycles of a
 steady lag and two stuck runs of 86 ns, each from its own operating point.
@@ -114,8 +116,11 @@ signoff run signoff/pierce.toml          1 s
 =======================================  ===========
 
 The readout's spec check is mostly the lock window (about 22 CPU-minutes
-over its three corners), the PFD (about 15) and the charge pump with its
-30 samples. CI fits the 60 minutes on two cores with 25 minutes to spare,
-which the transfer run of the next issue will not fit into as it stands:
-its budget is to be rewritten from the first timed extracted transfer run,
-as the architecture, section 8, asks, before further benches are added.
+over its three corners), the PFD (about 15 with buf_1 outputs, about 30
+with buf_8) and the charge pump with its 30 samples. CI fitted the
+60 minutes on two cores with 25 minutes to spare before the PFD's outputs
+grew, which adds about 15 CPU-minutes. The whole .ci/run has not been timed
+again since. The transfer run of the next issue will not fit into that
+margin as it stands. Its budget is to be rewritten from the first timed
+extracted transfer run, as the architecture, section 8, asks, before
+further benches are added.
