@@ -119,8 +119,78 @@ The readout's spec check is mostly the lock window (about 22 CPU-minutes
 over its three corners), the PFD (about 15 with buf_1 outputs, about 30
 with buf_8) and the charge pump with its 30 samples. CI fitted the
 60 minutes on two cores with 25 minutes to spare before the PFD's outputs
-grew, which adds about 15 CPU-minutes. The whole .ci/run has not been timed
-again since. The transfer run of the next issue will not fit into that
-margin as it stands. Its budget is to be rewritten from the first timed
-extracted transfer run, as the architecture, section 8, asks, before
-further benches are added.
+grew, which adds about 15 CPU-minutes, and before the transfer bench was
+added. Section 6 gives the budget with it.
+
+5 Transfer bench
+================
+
+The first extracted transfer runs were made at tt on the first drawing of
+the readout top cell, before the PFD's output buffers and the FB buffer of
+the readout were changed, each with ``signoff sim CONFIG transfer --corner
+tt --samples 0 -j 1`` on the capacitance-only netlist, one ngspice thread,
+4.677 us of simulated time (1 us of preset, 1.9 us to lock, eleven points of
+six cycles). Copies of bench/transfer.tcl that differed only in the maximum
+step were used. CPU time is the user time of ngspice as the driver records
+it. The runs are given in the table below.
+
+==========  =========  ========  ============  =========  ==============
+extraction  max step   CPU time  CPU-s per us  lock time  nonlinearity
+==========  =========  ========  ============  =========  ==============
+c           200 ps     617 s     132           no lock    none
+c           100 ps     705 s     151           2.05 us    1.160 fF
+c           50 ps      1,386 s   296           2.28 us    0.326 fF
+c           25 ps      2,168 s   464           2.18 us    0.121 fF
+c           12.5 ps    TWELVE_CPU     TWELVE_RATE           TWELVE_LOCK    TWELVE_NL
+==========  =========  ========  ============  =========  ==============
+
+At 200 ps the phase error was still 122 ps at the second sweep point, so
+the coarse step changes the loop's own settling. The ratio of each point
+was compared between settings as the difference of the ratios times the
+span, in ps, the largest over the eleven points. 200 ps against 50 ps gave
+7.8 ps, 100 ps against 50 ps 10.8 ps, 50 ps against 25 ps 2.7 ps, and 25 ps
+against 12.5 ps TWELVE_AGREE. Within one point the intervals of single cycles
+scattered by 2 to 3 ps at 50 ps and by 0.1 to 0.3 ps at 25 ps. The bench
+runs at 25 ps. RC_SENTENCE
+
+A first probe with wire resistance (the whole readout, 16,025 resistors,
+a fixed 65 fF and no sweep, 50 ps) was stopped after 5,606 CPU-seconds
+before it reached 5 us, so it costs more than 1,120 CPU-seconds per
+microsecond, against 254 for the same probe on the capacitance-only netlist
+(1,273 s for 5 us). The schematic netlist, on which the loop does not lock
+because the VCO runs fast without its wiring, took 148 CPU-seconds per
+microsecond at 50 ps, so the cost lies in the loop's activity more than in
+the parasitics.
+
+6 Budget with the transfer bench
+================================
+
+CI must end within 60 minutes on two cores, about 120 CPU-minutes. The runs
+that CI will make for the readout's transfer figures and those still to
+come are given in the table below, at 36 CPU-minutes a sweep (25 ps, tt).
+The ss_hot sweeps cost about the same at 50 ps (2,414 s for the pair).
+
+=================================================  ======  ===========
+run                                                sweeps  CPU-minutes
+=================================================  ======  ===========
+transfer, tt                                       1       36
+transfer, ss_hot and ff_cold, corner and 27 C      4       144
+lock_held_mc and nonlinearity_mc, 30 samples, tt   30      1,080
+zero-resistor fault, lock_held at three corners    5       180
+supply bench, three corners (to come)              3       108
+noise bench, tt (to come)                          2       72
+loop bench, three corners (to come)                3       75
+counter bench, three pin loads at three corners    9       270
+  (to come)
+every other check of CI, as section 4 measured     none    61
+total                                                      2,026
+=================================================  ======  ===========
+
+The total is about 34 CPU-hours, some 17 times the budget, so CI on two
+cores would take about 17 hours. The options tried are those of section 5:
+wire resistance costs more than four times the capacitance-only netlist,
+which CI therefore uses, and a step coarser than 25 ps moves the ratio by
+several picoseconds. Starting the sweep closer to the lock time would save
+at most 0.7 us of the 4.7 us, and the corners and samples lock later than
+tt. No corner, sample or row was dropped, so CI does not meet its 60
+minutes.
