@@ -182,8 +182,8 @@ noise bench, tt (to come)                          2       72
 loop bench, three corners (to come)                3       75
 counter bench, three pin loads at three corners    9       270
   (to come)
-every other check of CI, as section 4 measured     none    61
-total                                                      2,026
+every other check of CI, section 4 and the PFD     none    76
+total                                                      2,041
 =================================================  ======  ===========
 
 The total is about 34 CPU-hours, some 17 times the budget, so CI on two
