@@ -116,7 +116,13 @@ extracts as generic poly, so resistor arrays are flattened into their block
 | loop_filter | 36 kOhm res_high_po zero resistor, C1 of 6 pF and C2 of 0.25 pF from a MIM bank | loop_filter: zero and C2 pole of the impedance at each corner |
 | pfd | two sky130_fd_sc_hd__dfrtp_1 flip-flops, a NAND2 and a buffer in the reset path, tap cells | pfd: reset overlap, dead zone, mean UP minus DN over -2 to +2 ns and its gain |
 | lock_window | two sampling flops behind starved-inverter window delays, flag NAND, MISS flop on the falling REF edge | lock_window: window for lag and lead, MISS at every REF edge with a steady 2 ns lag and with UP or DN stuck |
-| readout | the six blocks above, VCTRL preset divider and transmission gate, five sky130_fd_sc_hd__buf_2 output buffers, met5 VDD and VSS trunks | none yet (transfer, supply and noise benches are pending) |
+| readout | the six blocks above, VCTRL preset divider and transmission gate, five sky130_fd_sc_hd__buf_2 output buffers, the PFD's FB buffer and two equal loads on the replica edges, met5 VDD and VSS trunks | transfer (bench/transfer.tcl, a tclsh driver): lock held, lock time, nonlinearity, temperature drift and supply current over the eleven sweep points; the supply, noise, loop and counter benches are pending |
+
+The readout is extracted with capacitance only, because its transfer runs
+with wire resistance cost more than four times as much. Its transfer bench
+needs about 36 CPU-minutes a sweep, so `make check` takes far longer than
+the 60 minutes on two cores that CI is meant to fit (report Run times,
+section 6).
 
 The pending list names the blocks that are not built yet. `make
 sizing-report` reruns the loop sizing at each corner's measured Kvco
