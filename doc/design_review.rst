@@ -19,9 +19,9 @@ no requirement was eased to reach it.
 
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
-Of the readout cells the VCO, the detector, the charge pump and the loop
-filter exist with their benches. The other cells, the controller, the other
-readout benches and the Pierce amplifier do not exist yet, so the last
+The six readout blocks exist with their benches, and the readout top cell
+with its transfer bench. The controller, the supply, noise, loop and
+counter benches and the Pierce amplifier do not exist yet, so the last
 column names the planned test or run and marks it not yet run where its
 part is missing.
 
@@ -66,8 +66,10 @@ the table below.
        and 22 fF of node wiring, held by its tests in make check (7.69 time
        constants with 8 kOhm). The detector bench carries the 50 fF pin and
        holds the settling with 100 fF in the row detector_settling, 6.79
-       time constants at ss_hot (Readout blocks, section 2). The pin model
-       in the other readout benches is not yet run.
+       time constants at ss_hot (Readout blocks, section 2). The transfer
+       bench carries the same 50 fF of pin beside the MEMS capacitor
+       (Readout blocks, section 8). The supply and noise benches are not
+       yet built.
    * - DR3 CI budget short by 2.6 to 4.9 times
      - The ring bench costs 2.7 to 5 CPU-seconds per simulated microsecond at
        20 transistors. Scaled to the readout, about 11 times larger, a 12 us
@@ -80,10 +82,12 @@ the table below.
        the controller to leave one PFD in the analog netlist. The budget is
        rewritten from the timed first extracted transfer run, and no corner,
        sample or row is dropped to fit (the architecture, sections 7 and 8).
-     - The CI wall time and the time of each signoff run are recorded in the
-       report Run times. The timed first transfer run and the budget table
-       written from it need the transfer bench, which is not built. Not yet
-       run.
+     - The first extracted transfer runs at tt, timed at four maximum steps
+       (report Run times, section 5), and the budget table written from
+       them (section 6). A sweep costs 36 CPU-minutes at the 25 ps step that
+       the ratio needs, and CI's readout runs come to about 34 CPU-hours
+       against 120 CPU-minutes. The budget does not fit, and no corner,
+       sample or row was dropped.
    * - DR4 Supply steps inside the transfer run fail the lock time and supply
        rows
      - A step of VDD from 1.71 V to 1.89 V moves a starved ring by about
@@ -112,7 +116,7 @@ the table below.
        sweep, and MIM units are sized with their perimeter term (the
        architecture, sections 2 and 3).
      - Transfer bench, with the sweep run at the corner temperature and at
-       27 C at ss_hot and ff_cold. Not yet run.
+       27 C at ss_hot and ff_cold (Readout blocks, section 8). DR5_RESULT
    * - DR6 VCO range checked where the charge pump cannot go
      - A cascoded PMOS source needs about 0.5 V, which stops VCTRL near
        1.21 V at 1.71 V. A VCO that reaches 55 MHz at 1.5 V passes the old
@@ -159,7 +163,13 @@ the table below.
        and leaves out only the figures that need lock (the architecture,
        section 7).
      - The [[fault]] entries in CI, each added with the part that it tests.
-       Not yet run.
+       The starving-device fault is caught by spec:vco_range_high in signoff
+       run signoff/readout.toml. The zero-resistor short, planted on a copy
+       and run with ``signoff sim signoff/readout.toml transfer --corner
+       tt``, read lock_held = 0 with phase errors of 1.3 to 3.4 ns, and
+       the driver printed lock_held = 0 and idd_ua without the figures that
+       need lock. The fault check of signoff run with that entry is not yet
+       run.
    * - DR9 Loop-filter area budget short
      - C1 and C2 need 3,300 um2 of plate, and a common-centroid array with a
        dummy ring takes 6,600 to 12,000 um2 where 5,000 um2 was allowed.
@@ -169,9 +179,10 @@ the table below.
      - The loop filter has 8,000 um2, and the dummy ring of mim_array is
        optional. The readout total is about 30,000 um2 against the
        60,000 um2 row (the architecture, sections 3 and 4).
-     - The area row (readout.area_um2), not yet run, and the loop filter's
-       area row (filter_area), met at 4,094 um2 with C1 and C2 drawn by
-       gavel::mim_bank (Readout blocks, section 4).
+     - The area row (readout.area_um2), met at 26,549 um2 in ``signoff run
+       signoff/readout.toml --only drc,lvs,pex`` (Readout blocks, section
+       7), and the loop filter's area row (filter_area), met at 4,094 um2
+       with C1 and C2 drawn by gavel::mim_bank (Readout blocks, section 4).
    * - DR10 Sizing checked against fn instead of the crossover
      - With C2 and half a reference period of sampling delay the loop
        crosses over at 3.6 MHz (REF / fc of 11) with about 40 degrees of
