@@ -165,32 +165,37 @@ the parasitics.
 6 Budget with the transfer bench
 ================================
 
-CI must end within 60 minutes on two cores, about 120 CPU-minutes. The runs
-that CI will make for the readout's transfer figures and those still to
-come are given in the table below, at 36 CPU-minutes a sweep (25 ps, tt).
-The ss_hot sweeps cost about the same at 50 ps (2,414 s for the pair).
+CI must end within 60 minutes on two cores, about 120 CPU-minutes. The
+transfer runs of the present readout (the PFD with buf_8 outputs and the
+FB buffer of Readout blocks, section 7) took 2,696 to 2,789 CPU-seconds a
+sweep at 25 ps (``signoff sim signoff/readout.toml transfer --corner
+tt,ss_hot,ff_cold --samples 0 -j 3``, five sweeps side by side on eight
+cores), about 46 CPU-minutes. The runs that CI will make for the readout's
+transfer figures and those still to come are given in the table below, at
+that cost.
 
 =================================================  ======  ===========
 run                                                sweeps  CPU-minutes
 =================================================  ======  ===========
-transfer, tt                                       1       36
-transfer, ss_hot and ff_cold, corner and 27 C      4       144
-lock_held_mc and nonlinearity_mc, 30 samples, tt   30      1,080
-zero-resistor fault, lock_held at three corners    5       180
-supply bench, three corners (to come)              3       108
-noise bench, tt (to come)                          2       72
-loop bench, three corners (to come)                3       75
-counter bench, three pin loads at three corners    9       270
+transfer, tt                                       1       46
+transfer, ss_hot and ff_cold, corner and 27 C      4       184
+lock_held_mc and nonlinearity_mc, 30 samples, tt   30      1,380
+zero-resistor fault, lock_held at three corners    5       230
+supply bench, three corners (to come)              3       138
+noise bench, tt (to come)                          2       92
+loop bench, three corners (to come)                3       138
+counter bench, three pin loads at three corners    9       414
   (to come)
 every other check of CI, section 4 and the PFD     none    76
-total                                                      2,041
+total                                                      2,698
 =================================================  ======  ===========
 
-The total is about 34 CPU-hours, some 17 times the budget, so CI on two
-cores would take about 17 hours. The options tried are those of section 5:
+The total is about 45 CPU-hours, some 22 times the budget, so CI on two
+cores would take about 22 hours. The options tried are those of section 5:
 wire resistance costs more than four times the capacitance-only netlist,
 which CI therefore uses, and a step coarser than 25 ps moves the ratio by
 several picoseconds. Starting the sweep closer to the lock time would save
 at most 0.7 us of the 4.7 us, and the corners and samples lock later than
 tt. No corner, sample or row was dropped, so CI does not meet its 60
-minutes.
+minutes, and no whole ``signoff run signoff/readout.toml`` with the
+transfer bench has been made.
