@@ -116,7 +116,10 @@ the table below.
        sweep, and MIM units are sized with their perimeter term (the
        architecture, sections 2 and 3).
      - Transfer bench, with the sweep run at the corner temperature and at
-       27 C at ss_hot and ff_cold (Readout blocks, section 8). DR5_RESULT
+       27 C at ss_hot and ff_cold (Readout blocks, section 8). Both runs
+       are made and shown to be one mismatch sample, but the present
+       readout misses the lock criterion on a static phase offset, so no
+       drift figure is printed yet.
    * - DR6 VCO range checked where the charge pump cannot go
      - A cascoded PMOS source needs about 0.5 V, which stops VCTRL near
        1.21 V at 1.71 V. A VCO that reaches 55 MHz at 1.5 V passes the old

@@ -141,17 +141,22 @@ c           200 ps     617 s     132           no lock    none
 c           100 ps     705 s     151           2.05 us    1.160 fF
 c           50 ps      1,386 s   296           2.28 us    0.326 fF
 c           25 ps      2,168 s   464           2.18 us    0.121 fF
-c           12.5 ps    TWELVE_CPU     TWELVE_RATE           TWELVE_LOCK    TWELVE_NL
+c           12.5 ps    stopped   none          none       none
 ==========  =========  ========  ============  =========  ==============
 
 At 200 ps the phase error was still 122 ps at the second sweep point, so
 the coarse step changes the loop's own settling. The ratio of each point
 was compared between settings as the difference of the ratios times the
 span, in ps, the largest over the eleven points. 200 ps against 50 ps gave
-7.8 ps, 100 ps against 50 ps 10.8 ps, 50 ps against 25 ps 2.7 ps, and 25 ps
-against 12.5 ps TWELVE_AGREE. Within one point the intervals of single cycles
-scattered by 2 to 3 ps at 50 ps and by 0.1 to 0.3 ps at 25 ps. The bench
-runs at 25 ps. RC_SENTENCE
+7.8 ps, 100 ps against 50 ps 10.8 ps and 50 ps against 25 ps 2.7 ps. The
+12.5 ps run was stopped by signoff's time-out of 60 minutes, which its
+copy of the configuration still held, so no pair of settings has been shown
+to agree within the 0.1 ps that the architecture, section 11, asks for.
+Within one point the intervals of single cycles scattered by 2 to 3 ps at
+50 ps and by 0.1 to 0.3 ps at 25 ps. The bench runs at 25 ps. A transfer
+run with wire resistance at tt (50 ps, the readout with its FB buffer and
+the first PFD) was stopped by the same time-out, so the comparison of its
+readings with the capacitance-only run has not been made.
 
 A first probe with wire resistance (the whole readout, 16,025 resistors,
 a fixed 65 fF and no sweep, 50 ps) was stopped after 5,606 CPU-seconds
