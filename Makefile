@@ -9,7 +9,7 @@ CONFIGS  := primitives readout pierce
 SOURCES  := $(wildcard layout/gavel/*.tcl) $(wildcard layout/cells/*.tcl) $(wildcard netlist/*.tcl)
 TABLES   := layout/cells/sweep.tcl layout/cells/parts.tcl
 
-.PHONY: all layouts netlists test check-layout check-layout-primitives signoff check sizing-report clean
+.PHONY: all layouts netlists test check-rtl check-layout check-layout-primitives signoff check sizing-report clean
 
 all: layouts netlists
 
@@ -41,6 +41,11 @@ build/netlist/.done: $(SOURCES) netlist/netlister.tcl
 
 test: all
 	tclsh tests/run.tcl
+
+# The controller's lint, bench cases and faults alone. make test runs them
+# with the other tests, so that make check prints one total.
+check-rtl:
+	tclsh tests/run.tcl test_rtl
 
 # Magic's messages go to build/query/NAME.log, the verdicts to the console.
 # The argument is the list of blocks, empty for the primitives alone.

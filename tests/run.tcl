@@ -53,7 +53,20 @@ proc must_fail {script pattern} {
     }
 }
 
-foreach file [lsort [glob $root/tests/test_*.tcl]] {
+# Names given as arguments pick test files (test_rtl for tests/test_rtl.tcl)
+set files [lsort [glob $root/tests/test_*.tcl]]
+if {[llength $argv]} {
+    set files [lmap file $files {
+        if {[file rootname [file tail $file]] ni $argv} continue
+        set file
+    }]
+    if {[llength $files] != [llength [lsort -unique $argv]]} {
+        puts "no test file for some of: $argv"
+        exit 1
+    }
+}
+
+foreach file $files {
     if {[catch {source $file} message]} {
         incr failed
         lappend failures "[file tail $file]: $message"
