@@ -40,6 +40,7 @@ PDK (sky130A) under `PDK_ROOT` (default /opt/pdk).
 | netgen, klayout | LVS and DRC inside signoff |
 | ngspice | benches and the project's bench tests |
 | tclsh   | the netlister and the tests (Tcl 8.6) |
+| iverilog, verilator | the controller's Icarus bench and its lint |
 | make    | the build |
 
 .ci/run installs the Debian packages that are missing and then runs
@@ -124,6 +125,11 @@ needs about 36 CPU-minutes a sweep, so `make check` takes far longer than
 the 60 minutes on two cores that CI is meant to fit (report Run times,
 section 6).
 
+The controller that sequences the readout, detects lock and counts the two
+intervals is Verilog under rtl/, and the report Controller in doc/ is its
+datasheet. `make test` runs its Verilator lint and its Icarus bench cases
+with the other tests, and `make check-rtl` runs them alone.
+
 The pending list names the blocks that are not built yet. `make
 sizing-report` reruns the loop sizing at each corner's measured Kvco
 (sizing/corners/) and writes doc/loop_corners.txt.
@@ -138,6 +144,7 @@ sizing-report` reruns the loop sizing at each corner's measured Kvco
 | sizing | hand sizing script of the loop and detection |
 | netlist | netlister and the schematic netlists it writes (committed, compared on every run); blocks/ holds the block schematics |
 | bench | ngspice decks |
+| rtl | controller Verilog, with its Icarus bench and the driver of the bench and lint in tb/ |
 | signoff | configurations, locked limits and the pending list |
 | tests | unit tests, cases, fixtures and planted faults |
 | doc | design review table, timings and reports |
