@@ -19,8 +19,9 @@ no requirement was eased to reach it.
 
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
-The six readout blocks exist with their benches, and the readout top cell
-with its transfer bench. The controller, the supply, noise, loop and
+The six readout blocks exist with their benches, the readout top cell with
+its transfer bench, and the controller with its Icarus bench. The d_cosim
+model of the controller in the transfer bench, the supply, noise, loop and
 counter benches and the Pierce amplifier do not exist yet, so the last
 column names the planned test or run and marks it not yet run where its
 part is missing.
@@ -48,9 +49,13 @@ the table below.
        sections 5 and 6).
      - Rows window_lag and window_lead of the lock_window bench, one for
        each sign, at three corners (Readout blocks, section 6). The
-       controller bench cases with lead and lag past the window, and a
-       transfer run with REF outside the VCO range, which must not assert
-       LOCK, are not yet run.
+       controller's Icarus bench, in make test, drives MISS from a model of
+       the lock window with its 71.5 ps tt window. A steady 2 ns lag
+       (lock_lag), a steady 2 ns lead (lock_lead) and FB at 39 MHz slipping
+       641 ps a cycle (lock_slip) never assert LOCK over 400 cycles, and
+       errors within 50 ps of either sign assert it after exactly 32 cycles
+       (lock_exact, Controller, section 6.2). The transfer run with REF
+       outside the VCO range, which must not assert LOCK, is not yet run.
    * - DR2 Detection sized without the sense pin parasitic
      - Rdet of 15 kOhm allowed for 65 fF and 22 fF of block wiring only. A
        0.5 pF pin gives an 8.7 ns time constant and 1.4 time constants of
@@ -153,7 +158,14 @@ the table below.
        simulated edge times. The counter has a bench at the production
        window and one comparison with ngspice, to within one count of the
        short window used there (the architecture, sections 6 and 7).
-     - Controller bench and counter bench. Not yet run.
+     - The controller's Icarus bench, in make test, counts 96 ps and
+       240 ps at K 8 with COUNT_CLK at 40 MHz x 3201 / 256 and reads 13 and
+       31 against 12.29 and 30.73 (count_odd). At K 16 and 40 MHz x
+       819,201 / 65,536 it reads 3,145 and 7,864 against 3,145.73 and
+       7,864.33 (production). The bench requires every code within one count
+       of the interval over T_REF / p and equal to the COUNT_CLK edges that
+       it counts between its own readout edges (Controller, section 6.2).
+       The counter bench and its comparison with ngspice are not yet built.
    * - DR8 Planted faults and the rows that must catch them
      - The starving-device and zero-resistor patches fail LVS before any
        bench runs. The catching row named for the VCO fault,
@@ -212,11 +224,9 @@ the table below.
 ============================
 
 A second reading of the plan and the specification raised the five cases
-below. None of them was simulated, because every part they concern (the
-interval counter, the lock window and lock detector, the supply bench and the
-enable sequencer) is not built yet. Each case is therefore carried as a rule
-for that part and as an ``unbuilt:`` row of the pending list, and is to be
-shown by the shortest simulation once the part exists.
+below. Each was carried as a rule for its part and as an ``unbuilt:`` row of
+the pending list until the part existed, and is shown by the shortest
+simulation of that part. The supply bench of C4 is not built yet.
 
 The cases, the rules adopted and their state are given in the table below.
 
@@ -238,7 +248,12 @@ The cases, the rules adopted and their state are given in the table below.
        times in COUNT_CLK cycles, so the code passes smoothly through zero.
        The counter check runs at 48.75 fF with 0, 50 and 100 fF of pin
        parasitic at every corner.
-     - Not built yet. Pending row ``unbuilt:case:signed_interval``.
+     - The controller's Icarus bench case signed, in make test, moves FB
+       from 160 ps ahead of REP_LO to 160 ps behind it at K 8 and reads
+       -20, -5, 0, 5 and 21 against -20.49, -5.12, 0, 5.12 and 20.49
+       (Controller, section 6.2). The planted fault unsigned_sense.patch,
+       which counts the magnitude, fails it. The counter check at 48.75 fF
+       with 0, 50 and 100 fF of pin waits for the counter bench.
    * - C2 COUNT_CLK that samples only two phases
      - 500 MHz from the reference is 12.5 times 40 MHz, so the sampling phase
        repeats every two reference cycles and every edge is sampled on one
@@ -247,7 +262,10 @@ The cases, the rules adopted and their state are given in the table below.
      - COUNT_CLK is 40 MHz x p / 2^K, locked to REF, with p odd, so a window
        of 2^K cycles samples 2^K evenly spaced phases. The datasheet states
        it and the counter bench uses such a clock.
-     - Not built yet. Pending row ``unbuilt:case:count_clock``.
+     - The rule, with p at least 2^(K+3), is stated in Controller, section
+       4.3. The Icarus bench case count_odd (p 3201 at K 8) reads 96 ps and
+       240 ps within one count, and count_even, at 500 MHz (p 3200), reads 0
+       and 0 for both, the failing case. The counter bench is not built.
    * - C3 MISS shorter than a REF period
      - With FB 2 ns late and a 0.3 ns window, MISS is high from about 0.3 ns
        to 2 ns after the REF edge. The detector samples on the next REF
@@ -258,8 +276,12 @@ The cases, the rules adopted and their state are given in the table below.
        steady 2 ns lag, which must never assert LOCK.
      - Row miss_capture of the lock_window bench, a steady 2 ns lag with
        MISS high at every REF rising edge, at three corners (Readout
-       blocks, section 6). The run with the lock detector waits for the
-       controller.
+       blocks, section 6). The controller's Icarus bench drives the lock
+       detector with a model of the cell, whose MISS is held for a period.
+       A steady 2 ns lag never asserts LOCK (lock_lag), nor does a miss held
+       for one cycle in every 32 (lock_isolated). The unheld MISS of this
+       case asserts LOCK after 32 cycles (miss_unheld). The real cell and
+       the RTL run together only with d_cosim, which is not built.
    * - C4 Supply row blind to lost lock
      - At ss_hot the loop may settle at 39 MHz at 1.71 V. FB, REP_LO and
        REP_HI still come from one VCO edge, so the ratio and the reading
@@ -275,4 +297,10 @@ The cases, the rules adopted and their state are given in the table below.
        discarded and a new window starts. Each code pair carries a valid
        strobe and a self-test flag, and the controller bench makes a
        mid-window request.
-     - Not built yet. Pending row ``unbuilt:case:selftest_window``.
+     - The controller's Icarus bench case selftest, in make test, sets the
+       request in the middle of one window and clears it in the middle of
+       another. Each window ends with its old flag, and every reported
+       window holds pairs of one SELFTEST value, none of them from the
+       62.5 ns in which its model disturbs FB after a change (Controller,
+       section 6.2). The planted faults selftest_mid_window.patch and
+       settle_one_cycle.patch fail it.
