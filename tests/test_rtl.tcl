@@ -99,6 +99,7 @@ test rtl_missing_tool {
     set env(PATH) [file join $rtl_build no_tools]
     set code [catch {
         must_fail {rtl::tool iverilog} "iverilog is not on the PATH"
+        must_fail {rtl::run $rtl_build/missing/k4.vvp timeline 401} "vvp is not on the PATH"
         must_fail {rtl::lint $root/rtl} "verilator is not on the PATH"
         must_fail {rtl::compile $root/rtl 4 $rtl_build/missing/k4.vvp} "iverilog is not on the PATH"
     } message]
