@@ -12,15 +12,15 @@ module tb_readout_control;
     // Datasheet figures the bench holds the controller to
     // -------------------------------------------------------------------------
 
-    localparam integer START_EDGES = 5;
+    localparam integer START_EDGES   = 5;
     localparam integer RESTART_EDGES = 3;
-    localparam integer STOP_EDGES  = 3;
-    localparam integer BIAS        = 1;
-    localparam integer PRESET      = 40;
-    localparam integer LOCK_AFTER  = 32;
-    localparam integer DROP_AFTER  = 4;
-    localparam integer LATENCY     = 3;
-    localparam integer WINDOW      = 1 << K;
+    localparam integer STOP_EDGES    = 3;
+    localparam integer BIAS          = 1;
+    localparam integer PRESET        = 40;
+    localparam integer LOCK_AFTER    = 32;
+    localparam integer DROP_AFTER    = 4;
+    localparam integer LATENCY       = 3;
+    localparam integer WINDOW        = 1 << K;
 
     // -------------------------------------------------------------------------
     // Readout model
@@ -85,16 +85,16 @@ module tb_readout_control;
     // Case settings
     // -------------------------------------------------------------------------
 
-    reg [255:0]    name;
-    integer        cycle;
-    integer        errors;
-    integer        p;
-    reg            slip;
-    reg            unheld;
-    reg            edges_on;
-    reg            ideal_holds;
-    reg            ideal_fails;
-    integer        seed;
+    reg [255:0]       name;
+    integer           cycle;
+    integer           errors;
+    integer           p;
+    reg               slip;
+    reg               unheld;
+    reg               edges_on;
+    reg               ideal_holds;
+    reg               ideal_fails;
+    integer           seed;
     reg signed [63:0] phase_fs;
     reg signed [63:0] phase_jitter;
     reg signed [63:0] sense_fs;
