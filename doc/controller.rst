@@ -61,8 +61,8 @@ code_selftest     output     SELFTEST during the window of the code pair held
 
 start and selftest_request pass through two-flop synchronisers on REF, and
 reset_n is released through a two-flop synchroniser in each clock domain.
-Every output but the codes and code_selftest changes only on the rising REF
-edge, and those three change together with code_valid.
+Every output is a register on REF and changes only at a rising REF edge.
+The codes and code_selftest change at the edge that raises code_valid.
 
 The parameters are given in the table below.
 
@@ -79,9 +79,9 @@ DROP_CYCLES    4        consecutive misses that drop LOCK
 =============  =======  =====================================================
 
 The defaults follow the transfer bench's timeline (Readout blocks, section
-8.1). Its 1 us of preset is 40 REF cycles, and its enables rise at 100 ns,
-which is the fifth REF edge of a run whose REF rises 5 ns after reset
-release (section 2). The bench raises EN_BIAS, EN_VCO and PRESET at once,
+8.1). Its 1 us of preset is 40 REF cycles. Its enables rise at 100 ns, and
+the sequencer raises EN_BIAS at the fifth REF edge after reset, which is
+105 ns when REF first rises 5 ns after the release (section 2). The bench raises EN_BIAS, EN_VCO and PRESET at once,
 and the sequencer parts them by one cycle, so that the preset divider is
 biased before PRESET joins it to VCTRL. Two settling cycles match the two
 cycles that the transfer bench discards after each capacitance step.
@@ -154,9 +154,9 @@ ACQUIRE, and the window that was open is dropped without a code.
 ----------------
 
 REP_LO, FB and REP_HI each pass through a two-flop synchroniser on COUNT_CLK
-and are taken as rising edges there. An edge is therefore seen at the first
-COUNT_CLK rising edge after it, two COUNT_CLK cycles late, and the three
-paths have the same delay, so their differences are kept. For each kind of
+and are taken as rising edges there. An edge is sampled at the first
+COUNT_CLK rising edge after it, and the three paths have the same delay
+from there on, so their differences are kept. For each kind of
 pair (REP_LO with FB, REP_LO with REP_HI) the first edge opens the pair and
 the other closes it. Every COUNT_CLK cycle with a pair open adds one count,
 upwards when REP_LO came first and downwards when the other edge did. A pair
@@ -174,10 +174,11 @@ synchronisers are alike.
 
 In MEASURE the sequencer holds a window signal high for 2^K REF cycles and
 low for one. The counter takes the window and SELFTEST through synchronisers
-and acts on the falling REF edge, seen through a third synchroniser, which
-lies half a period away from the readout's edges once the loop is locked. A
-window holds the pairs of the 2^K REF rising edges after its first falling
-edge, and the REF cycle between two windows is not counted. A code pair
+and acts on the falling REF edge, which it takes through a synchroniser of
+its own. That edge lies half a period away from the readout's edges once
+the loop is locked. A window holds the pairs of the 2^K REF rising edges
+after its first falling edge, and the REF cycle between two windows is not
+counted. A code pair
 therefore arrives every 2^K + 1 REF cycles, 1.638 ms at K = 16.
 
 A window is reported only when it spans exactly 2^K REF periods with
@@ -210,8 +211,8 @@ half period before the next rising edge samples its done toggle.
 
 As an example, K = 16 and p = 819,201 give 500.0006 MHz and a step of
 25 ns / 819,201 = 30.52 fs. Intervals of 96 ps and 240 ps then read 3,145.7
-and 7,864.3 counts, to within one. A plain 500 MHz clock is 12.5 REF
-periods, p = 819,200, which is even. Its phase repeats every second REF
+and 7,864.3 counts, to within one. A plain 500 MHz clock makes 12.5
+periods in each REF period, so p = 819,200, which is even. Its phase repeats every second REF
 cycle, so each edge meets the clock at one of only two offsets, and the
 same intervals read 0 or a multiple of 32,768 (review case C2).
 
@@ -239,7 +240,7 @@ next window follows lock and settling with the new flag.
 The Icarus bench rtl/tb/tb_readout_control.v drives readout_control from a
 model of the readout. REF runs at 40 MHz from 5 ns. COUNT_CLK edge j lies at
 1.234567 ns + j 2^K / p REF periods, rounded down to the femtosecond, so it
-repeats exactly every window. Each REF cycle gives one pair of edges, FB at
+repeats exactly every window. Each REF cycle gives three edges. FB lies at
 the REF rising edge plus a phase error, REP_LO the sense interval before FB
 and REP_HI the span interval after REP_LO. The lock window is modelled with
 the 71.5 ps window of the lock_window bench at tt (Readout blocks, section

@@ -47,9 +47,9 @@ test rtl_codes_count_odd {
     }
 }
 
-# At 12.5 REF periods a COUNT_CLK period every edge sits 0.77 ns or 1.77 ns
-# before the REF edge and 0.23 ns or 1.23 ns after it, so neither interval
-# holds one (review case C2)
+# With 12.5 COUNT_CLK periods to a REF period, the clock edges nearest each
+# REF edge lie 1.77 ns or 0.77 ns before it and 0.23 ns or 1.23 ns after it,
+# so neither interval holds one (review case C2)
 test rtl_codes_count_even {
     set codes [rtl_codes count_even]
     check {[llength $codes] >= 2} $codes
