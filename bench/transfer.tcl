@@ -9,13 +9,11 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # Timeline and sweep
 # ------------------------------------------------------------------------------
 
-# Times in ns. PRESET charges the 6 pF loop capacitor through about 25 kOhm
-# for 1 us before the pump takes over, and the loop then has 1.9 us to lock
-# before the sweep. Each switch closes 20 ns after a REF rising edge, while
-# SENSE is low and settled, so it shares no charge. A maximum step of 50 ps
-# scattered the intervals of one point by 2 to 3 ps from cycle to cycle and
-# moved the ratio by up to 2.7 ps of span against 25 ps (report Run times,
-# section 5), so the run takes 25 ps.
+# Times in ns. PRESET holds VCTRL at its preset level for 1 us through the
+# loop filter's zero resistor, a time constant of about 0.4 us, before the
+# pump takes over. The slowest corner, ss_hot, has settled about 0.5 us
+# before the sweep starts. Each switch closes 20 ns after a REF rising edge,
+# while SENSE is low and settled, so it shares no charge.
 set period           25.0
 set ref_delay        5.0
 set enable           100.0
@@ -29,9 +27,15 @@ set base_ff          48.75
 set step_ff          3.25
 set pin_ff           50
 set load_ff          10
-set max_step_ps      25
+set max_step_ps      400
 set tail             2.0
 set calibration_temp 27
+
+# The step follows the truncation error. A fixed 25 ps step took about three
+# times the CPU time and scattered the intervals of a point more. Bypass and
+# the looser absolute tolerances moved no ratio by more than 0.15 ps, and a
+# 200 ps maximum step none by more than 0.21 ps (report Run times, section 5).
+set tolerances       {reltol=1e-4 trtol=1 bypass=1 abstol=1e-10 vntol=1e-4}
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
 set stop [expr {$sweep_end + $tail}]
@@ -46,7 +50,7 @@ for {set point 0} {$point < $points} {incr point} {
 
 proc deck_text {temp} {
     global env period ref_delay enable ramp release sweep_start cycles points base_ff step_ff
-    global pin_ff load_ff max_step_ps stop sweep_end calibration_temp
+    global pin_ff load_ff max_step_ps tolerances stop sweep_end calibration_temp
 
     set high [expr {$period / 2 - 0.05}]
     lappend lines "transfer sweep of the readout at $temp C" \
@@ -83,7 +87,7 @@ proc deck_text {temp} {
     # The operating point before the enables, at 27 C in both runs, is the
     # record that the two runs hold the same mismatch sample
     lappend lines "" ".control" "set num_threads=1" \
-        "option temp=$calibration_temp" "op" "wrdata sample.txt all" \
+        "option $tolerances" "option temp=$calibration_temp" "op" "wrdata sample.txt all" \
         "save v(ref) v(xdut.fb_pfd) v(rep_lo) v(fb) v(rep_hi) v(xdut.vctrl) i(vdd)" \
         "option temp=$temp" \
         "tran ${max_step_ps}p ${stop}n 0 ${max_step_ps}p" \
