@@ -167,6 +167,55 @@ because the VCO runs fast without its wiring, took 148 CPU-seconds per
 microsecond at 50 ps, so the cost lies in the loop's activity more than in
 the parasitics.
 
+5.1 Step and tolerances
+-----------------------
+
+The fixed 25 ps step spends most of its time points where nothing moves
+fast. Copies of bench/transfer.tcl that differed only in the transient's
+options were run at tt on the capacitance-only netlist of the present
+readout (the cells.spice of ``signoff sim signoff/readout.toml transfer
+--corner tt --samples 0``), with the timeline of section 5, five to eight
+runs side by side on eight cores. The intervals of each point were taken
+from the edge lists by a script outside the repository, with the bench's
+definitions, because the driver prints no interval without lock. Each run
+was compared with the 25 ps run of section 6 or with the run of reltol
+1e-4, trtol 1 and a 400 ps maximum step, as the largest difference of the
+ratio times the span over the eleven points. The runs are given in the table
+below. Scatter is the largest spread of the four measured cycles of a point.
+
+=============================================  ========  ==========  ========  ==============  =========
+options (maximum step, then the rest)          CPU time  against     ratio     nonlinearity    scatter
+=============================================  ========  ==========  ========  ==============  =========
+25 ps, defaults                                2,789 s   (itself)    0         0.203 fF        0.95 ps
+25 ps, bypass                                  1,612 s   25 ps       0.50 ps   0.242 fF        1.35 ps
+25 ps, abstol 1e-10, vntol 1e-4                1,739 s   25 ps       0.15 ps   0.209 fF        1.00 ps
+50 ps, trtol 1                                 1,327 s   25 ps       1.30 ps   0.238 fF        1.01 ps
+100 ps, trtol 1                                1,018 s   25 ps       2.18 ps   0.364 fF        8.36 ps
+200 ps, reltol 1e-4                            875 s     A           2.65 ps   0.451 fF        3.83 ps
+200 ps, reltol 1e-4, trtol 1 (A)               1,643 s   25 ps       1.09 ps   0.212 fF        0.23 ps
+100 ps, as A                                   1,367 s   A           0.12 ps   0.211 fF        0.35 ps
+400 ps, as A                                   1,360 s   A           0.08 ps   0.220 fF        0.33 ps
+200 ps, as A with bypass                       1,138 s   A           0.11 ps   0.211 fF        0.09 ps
+200 ps, as A with bypass, abstol, vntol (B)    1,054 s   A           0.12 ps   0.205 fF        0.36 ps
+400 ps, as B                                   904 s     A           0.15 ps   0.212 fF        0.55 ps
+400 ps, as B                                   904 s     B           0.21 ps
+=============================================  ========  ==========  ========  ==============  =========
+
+With the default trtol of 7 the ratio moved by 2.65 ps. With reltol 1e-4
+and trtol 1 the 200 ps and
+400 ps maximum steps agree within 0.08 ps, the 0.1 ps of the gavel-cells
+architecture, section 11, and the scatter of a point falls from about 1 ps
+at 25 ps to a few tenths. The fixed 25 ps step differs from it by up to
+1.09 ps, smoothly over the sweep, which is a truncation error of the fixed
+step. Device bypass and the looser absolute tolerances cut the CPU time by
+a third, and with them the two steps differ by 0.21 ps, which the
+unbuilt:run:transfer_step row keeps open. The bench uses the last setting,
+400 ps with reltol 1e-4, trtol 1, bypass, abstol 1e-10 and vntol 1e-4, at
+about a third of the 25 ps run's CPU time. A change of the timeline that
+released PRESET at 0.6 us and started the sweep at 2.625 us cost more CPU
+time, not less, and left ss_hot still settling at the sweep's start, so the
+timeline of section 5 stays.
+
 6 Budget with the transfer bench
 ================================
 
