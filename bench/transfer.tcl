@@ -31,11 +31,10 @@ set max_step_ps      400
 set tail             2.0
 set calibration_temp 27
 
-# The step follows the truncation error. A fixed 25 ps step took about three
-# times the CPU time and scattered the intervals of a point more. Bypass and
-# the looser absolute tolerances moved no ratio by more than 0.15 ps, and a
-# 200 ps maximum step none by more than 0.21 ps (report Run times, section 5).
-set tolerances       {reltol=1e-4 trtol=1 bypass=1 abstol=1e-10 vntol=1e-4}
+# The step follows the truncation error. A fixed 25 ps step took more than
+# three times the CPU time and was no closer to a tight truncation control
+# (report Run times, section 5.1).
+set tolerances       {reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
 set stop [expr {$sweep_end + $tail}]

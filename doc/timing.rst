@@ -199,22 +199,30 @@ options (maximum step, then the rest)          CPU time  against     ratio     n
 200 ps, as A with bypass, abstol, vntol (B)    1,054 s   A           0.12 ps   0.205 fF        0.36 ps
 400 ps, as B                                   904 s     A           0.15 ps   0.212 fF        0.55 ps
 400 ps, as B                                   904 s     B           0.21 ps
+400 ps, as B with trtol 2                      891 s     A           0.73 ps   0.169 fF        0.41 ps
+400 ps, as B with trtol 3 (the bench)          768 s     A           1.25 ps   0.194 fF        0.61 ps
 =============================================  ========  ==========  ========  ==============  =========
 
 With the default trtol of 7 the ratio moved by 2.65 ps. With reltol 1e-4
-and trtol 1 the 200 ps and
-400 ps maximum steps agree within 0.08 ps, the 0.1 ps of the gavel-cells
-architecture, section 11, and the scatter of a point falls from about 1 ps
-at 25 ps to a few tenths. The fixed 25 ps step differs from it by up to
-1.09 ps, smoothly over the sweep, which is a truncation error of the fixed
-step. Device bypass and the looser absolute tolerances cut the CPU time by
-a third, and with them the two steps differ by 0.21 ps, which the
-unbuilt:run:transfer_step row keeps open. The bench uses the last setting,
-400 ps with reltol 1e-4, trtol 1, bypass, abstol 1e-10 and vntol 1e-4, at
-about a third of the 25 ps run's CPU time. A change of the timeline that
-released PRESET at 0.6 us and started the sweep at 2.625 us cost more CPU
-time, not less, and left ss_hot still settling at the sweep's start, so the
-timeline of section 5 stays.
+and trtol 1 the 200 ps and 400 ps maximum steps agree within 0.08 ps, the
+0.1 ps of the gavel-cells architecture, section 11, and the scatter of a
+point falls from about 1 ps at 25 ps to a few tenths. The fixed 25 ps step
+differs from that control by up to 1.09 ps, smoothly over the sweep, which
+is a truncation error of the fixed step. Device bypass and the looser
+absolute tolerances cut the CPU time by a third, and with them the two
+steps differ by 0.21 ps.
+
+The runs of the whole sign-off (section 6) showed that CPU time grows by
+about 70 % when every core runs a sweep, so that the 400 ps run with trtol 1
+took 1,455 to 1,630 s in CI against 904 s here. The last two rows were run
+beside those, with ten sweeps on eight cores. The bench uses trtol 3, at
+about half the CPU time of trtol 1 under the same load, and its ratio lies
+within 1.25 ps of the tight control, as close as the fixed 25 ps step was.
+The 0.1 ps agreement of two step settings therefore holds only for a
+control that CI cannot afford, and the unbuilt:run:transfer_step row keeps
+it open. A timeline that released PRESET at 0.6 us and started the sweep at
+2.625 us cost more CPU time, not less, and left ss_hot still settling at
+the sweep's start, so the timeline of section 5 stays.
 
 6 Budget with the transfer bench
 ================================

@@ -281,9 +281,9 @@ proc transfer_ideal_run {temp} {
 # Each closed switch must add one 3.25 fF step to SENSE and none to the
 # replicas. The line locks fb from the first REF edge after the enable's
 # crossing at 100.5 ns. The ideal comparators bend the ratio by about 0.3 fF,
-# so the steps are held to 10 %. The span of 143.89 ps was recorded with the
-# bench's own step settings (143.31 ps with a 10 ps maximum step and the
-# same tolerances), against 138.6 ps for 4 kOhm ln 2 50 fF.
+# so the steps are held to 10 %. The span of 143.70 ps was recorded with the
+# bench's own step settings (143.31 ps with a 10 ps maximum step, reltol
+# 1e-4 and trtol 1), against 138.6 ps for 4 kOhm ln 2 50 fF.
 test transfer_ideal_driver {
     foreach temp {27 125} {
         set figures [transfer_ideal_run $temp]
@@ -299,7 +299,7 @@ test transfer_ideal_driver {
             set result [transfer::run_figures [transfer::read_edges $folder/$label/edges.txt]]
             set previous ""
             foreach entry [dict get $result points] {
-                check {[near [dict get $entry dt_span_ps] 143.89 0.5]} $entry
+                check {[near [dict get $entry dt_span_ps] 143.70 0.5]} $entry
                 if {$previous ne ""} {
                     set step [expr {[dict get $entry dt_sense_ps] - $previous}]
                     check {abs($step - 9.0) < 0.9} "$label step $step ps"
