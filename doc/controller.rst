@@ -79,11 +79,13 @@ DROP_CYCLES    4        consecutive misses that drop LOCK
 =============  =======  =====================================================
 
 The defaults follow the transfer bench's timeline (Readout blocks, section
-8.1). Its 1 us of preset is 40 REF cycles. Its enables rise at 100 ns, and
-the sequencer raises EN_BIAS at the fifth REF edge after reset, which is
-105 ns when REF first rises 5 ns after the release (section 2). The bench raises EN_BIAS, EN_VCO and PRESET at once,
-and the sequencer parts them by one cycle, so that the preset divider is
-biased before PRESET joins it to VCTRL. Two settling cycles match the two
+8.1). Its 1 us of preset is 40 REF cycles. Its EN_BIAS and PRESET rise at
+100 ns, and the sequencer raises EN_BIAS at the fifth REF edge after reset,
+which is 105 ns when REF first rises 5 ns after the release (section 2).
+The bench raises EN_BIAS and PRESET at once, and the sequencer parts them
+by one cycle, so that the preset divider is biased before PRESET joins it
+to VCTRL. Both raise EN_VCO and EN_CP together as PRESET falls, so the VCO
+stays stopped during the preset and starts with the pump. Two settling cycles match the two
 cycles that the transfer bench discards after each capacitance step.
 
 
@@ -99,7 +101,7 @@ state      EN_BIAS  EN_VCO  PRESET  EN_CP   leaves for
 =========  =======  ======  ======  ======  ====================================
 OFF        0        0       0       0       BIAS when start is high
 BIAS       1        0       0       0       PRESET after BIAS_CYCLES
-PRESET     1        1       1       0       ACQUIRE after PRESET_CYCLES
+PRESET     1        0       1       0       ACQUIRE after PRESET_CYCLES
 ACQUIRE    1        1       0       1       LOCKED when LOCK rises
 LOCKED     1        1       0       1       MEASURE after SETTLE_CYCLES with
                                             LOCK and SELFTEST unchanged
@@ -120,8 +122,8 @@ bench.
 event                              REF edge    time
 =================================  ==========  ========
 EN_BIAS rises                      5th         105 ns
-EN_VCO and PRESET rise             6th         130 ns
-PRESET falls, EN_CP rises          46th        1130 ns
+PRESET rises                       6th         130 ns
+PRESET falls, EN_VCO, EN_CP rise   46th        1130 ns
 earliest LOCK                      78th        1930 ns
 first window opens                 81st        2005 ns
 first code_valid                   100th       2480 ns

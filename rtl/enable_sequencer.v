@@ -169,7 +169,7 @@ module enable_sequencer #(
             selftest <= selftest_next;
             window   <= window_next;
             en_bias  <= state_next != OFF;
-            en_vco   <= state_next != OFF && state_next != BIAS;
+            en_vco   <= state_next == ACQUIRE || state_next == LOCKED || state_next == MEASURE;
             en_cp    <= state_next == ACQUIRE || state_next == LOCKED || state_next == MEASURE;
             preset   <= state_next == PRESET;
         end

@@ -670,10 +670,10 @@ module tb_readout_control;
         begin
             wait_cycles(120);
             if (rise_bias != START_EDGES - 1) fail("EN_BIAS does not rise at the fifth REF edge");
-            if (rise_vco != START_EDGES - 1 + BIAS) fail("EN_VCO does not follow EN_BIAS by BIAS_CYCLES");
-            if (rise_preset != rise_vco) fail("PRESET does not rise with EN_VCO");
+            if (rise_preset != START_EDGES - 1 + BIAS) fail("PRESET does not follow EN_BIAS by BIAS_CYCLES");
             if (fall_preset != rise_preset + PRESET) fail("PRESET is not held for PRESET_CYCLES");
             if (rise_cp != fall_preset) fail("EN_CP does not rise as PRESET falls");
+            if (rise_vco != fall_preset) fail("EN_VCO does not rise as PRESET falls");
             if (lock_rises != 1) fail("no LOCK in the timeline");
             @(negedge ref_clk);
             start = 1'b0;
