@@ -9,17 +9,20 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # Timeline and sweep
 # ------------------------------------------------------------------------------
 
-# Times in ns. PRESET holds VCTRL at its preset level for 1 us through the
-# loop filter's zero resistor, a time constant of about 0.4 us, before the
-# pump takes over. The slowest corner, ss_hot, has settled about 0.5 us
-# before the sweep starts. Each switch closes 20 ns after a REF rising edge,
-# while SENSE is low and settled, so it shares no charge.
+# Times in ns. EN_BIAS and PRESET rise at 100 ns, and PRESET pulls VCTRL
+# towards the divider tap for 1 us through the divider and the loop filter's
+# zero resistor, a time constant of about 0.4 us. The VCO stays stopped
+# until PRESET falls, when EN_VCO and EN_CP rise together, as the
+# controller's sequencer raises them. The latest run seen to settle within
+# 30 ps of its final phase, ss_hot at 125 C, did so about 0.25 us before the
+# sweep starts (Readout blocks, section 8.1). Each switch closes 20 ns after
+# a REF rising edge, while SENSE is low and settled, so it shares no charge.
 set period           25.0
 set ref_delay        5.0
 set enable           100.0
 set ramp             1.0
 set release          1100.0
-set sweep_start      3025.0
+set sweep_start      2625.0
 set cycles           6
 set discarded        2
 set points           11
@@ -32,9 +35,10 @@ set tail             2.0
 set calibration_temp 27
 
 # The step follows the truncation error. A fixed 25 ps step took more than
-# three times the CPU time and was no closer to a tight truncation control
+# three times the CPU time and was no closer to a tight truncation control.
+# KLU solves the matrix in less time than ngspice's default Sparse 1.3
 # (report Run times, section 5.1).
-set tolerances       {reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
+set tolerances       {klu reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
 set stop [expr {$sweep_end + $tail}]
@@ -61,7 +65,7 @@ proc deck_text {temp} {
         "vdd      vdd      0 {vdd}" \
         "vref     ref      0 pulse(0 {vdd} ${ref_delay}n 50p 50p ${high}n ${period}n)" \
         "ven_bias en_bias  0 pwl(0 0 ${enable}n 0 [expr {$enable + $ramp}]n {vdd})" \
-        "ven_vco  en_vco   0 pwl(0 0 ${enable}n 0 [expr {$enable + $ramp}]n {vdd})" \
+        "ven_vco  en_vco   0 pwl(0 0 ${release}n 0 [expr {$release + $ramp}]n {vdd})" \
         "vpreset  preset   0 pwl(0 0 ${enable}n 0 [expr {$enable + $ramp}]n {vdd} ${release}n {vdd} [expr {$release + $ramp}]n 0)" \
         "ven_cp   en_cp    0 pwl(0 0 ${release}n 0 [expr {$release + $ramp}]n {vdd})" \
         "vtest    selftest 0 0" \
