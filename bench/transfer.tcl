@@ -36,9 +36,10 @@ set calibration_temp 27
 
 # The step follows the truncation error. A fixed 25 ps step took more than
 # three times the CPU time and was no closer to a tight truncation control.
-# KLU solves the matrix in less time than ngspice's default Sparse 1.3
-# (report Run times, section 5.1).
-set tolerances       {klu reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
+# The KLU solver saved 3 to 10 % of the CPU time but raised the
+# nonlinearity by about 0.1 fF against ngspice's default Sparse 1.3, which
+# stays (report Run times, section 5.1).
+set tolerances       {reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
 set stop [expr {$sweep_end + $tail}]
