@@ -13,18 +13,20 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # towards the divider tap for 1 us through the divider and the loop filter's
 # zero resistor, a time constant of about 0.4 us. The VCO stays stopped
 # until PRESET falls, when EN_VCO and EN_CP rise together, as the
-# controller's sequencer raises them. The latest run seen to settle within
-# 30 ps of its final phase, ss_hot at 125 C, did so about 0.25 us before the
-# sweep starts (Readout blocks, section 8.1). Each switch closes 20 ns after
+# controller's sequencer raises them. The latest of the sign-off's runs to
+# settle within 30 ps of its final phase, a mismatch sample at tt, did so
+# 0.17 us before the sweep starts (Readout blocks, section 8.1). Each switch closes 20 ns after
 # a REF rising edge, while SENSE is low and settled, so it shares no charge.
+# The first cycle after a switch already gave the intervals of the later
+# ones, so one cycle of each point is discarded and four are measured.
 set period           25.0
 set ref_delay        5.0
 set enable           100.0
 set ramp             1.0
 set release          1100.0
 set sweep_start      2625.0
-set cycles           6
-set discarded        2
+set cycles           5
+set discarded        1
 set points           11
 set base_ff          48.75
 set step_ff          3.25
