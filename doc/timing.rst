@@ -224,6 +224,50 @@ it open. A timeline that released PRESET at 0.6 us and started the sweep at
 2.625 us cost more CPU time, not less, and left ss_hot still settling at
 the sweep's start, so the timeline of section 5 stays.
 
+5.2 Solver and timeline
+-----------------------
+
+A .ci/run of main with the bench of section 5.1 was stopped after its
+first eight transfer jobs, because their sweeps took 1,235 to 1,398
+CPU-seconds each with thirteen ngspice runs on the eight cores (ten of
+the .ci/run and three beside it), about 1.75 times the CPU time of the
+same deck with fewer runs beside it. That projected the whole .ci/run to
+about 7,000 s on eight cores. Copies of the deck that the driver wrote
+for tt in that run were then run by hand, side by side, with the results
+given in the table below. The phase gate of the figure code was opened
+by a scratch script outside the repository, because no run meets the
+lock criterion, so the ratio and nonlinearity are those the driver would
+give with lock. The load beside the runs (ngspice runs on the eight
+cores) differed between pairs, so CPU times compare only within a pair.
+Ratio is the largest difference of the ratio times the span from the run
+named under against.
+
+===  ========================================  =====  ========  =======  ========  ============
+run  options                                   load   CPU time  against  ratio     nonlinearity
+===  ========================================  =====  ========  =======  ========  ============
+a    VCO running in the preset, to 1.5 us      4      287 s
+b    a with KLU                                4      258 s
+c    a with method gear                        4      stopped
+d    VCO running, to 4.677 us (section 5.1)    8-13   749 s     e        0.48 ps   0.194 fF
+e    d run by signoff in the .ci/run           13     1,372 s                      0.218 fF
+f    d with KLU                                8-13   689 s     d        0.64 ps   0.287 fF
+g    VCO stopped in the preset, to 4.677 us    3-4    543 s     d        0.75 ps   0.169 fF
+h    g with KLU                                3-4    526 s     g        1.27 ps   0.276 fF
+===  ========================================  =====  ========  =======  ========  ============
+
+Run c had not reached 1.5 us when a and b had finished, and was stopped.
+The same deck run by signoff in the .ci/run and by hand (d and e) gave
+ratios 0.48 ps apart, which is the spread of trtol 3 between two runs of
+one deck. KLU saved 3 to 10 % of the CPU time, but both of its runs gave a
+nonlinearity about 0.1 fF above their Sparse pair, where the tight control
+of section 5.1 gave 0.212 fF, so the bench keeps Sparse. With the VCO stopped
+during the preset, seven copies run to 2.6 us side by side (the settling
+runs of Readout blocks, section 8.1, about ten runs on the eight cores)
+took 265 to 296 CPU-seconds each, about what run a took for 1.5 us with
+the ring running, so the free-running ring was the costliest part of the
+preset. It did not lengthen the lock. The sweep now starts at 2.625 us, 0.4 us earlier, and the run ends
+at 4.277 us.
+
 6 Budget with the transfer bench
 ================================
 
