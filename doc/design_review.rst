@@ -88,10 +88,13 @@ the table below.
        rewritten from the timed first extracted transfer run, and no corner,
        sample or row is dropped to fit (the architecture, sections 7 and 8).
      - The first extracted transfer runs at tt, timed at four maximum steps
-       (report Run times, section 5), and the budget table written from
-       them (section 6). A sweep costs 36 CPU-minutes at the 25 ps step that
-       the ratio needs, and CI's readout runs come to about 34 CPU-hours
-       against 120 CPU-minutes. The budget does not fit, and no corner,
+       and then at truncation-error step settings (report Run times,
+       sections 5 and 5.1), the solver and timeline runs (section 5.2), and
+       the .ci/run with the whole readout sign-off, 40 sweeps, which took
+       6,856 s on eight cores (section 6.1). A sweep costs about 8
+       CPU-minutes on a free core, and CI's readout runs with the benches
+       still to come about 9 CPU-hours against 120 CPU-minutes
+       (section 6.2). The budget does not fit two cores, and no corner,
        sample or row was dropped.
    * - DR4 Supply steps inside the transfer run fail the lock time and supply
        rows
@@ -124,7 +127,9 @@ the table below.
        27 C at ss_hot and ff_cold (Readout blocks, section 8). Both runs
        are made and shown to be one mismatch sample, but the present
        readout misses the lock criterion on a static phase offset, so no
-       drift figure is printed yet.
+       drift figure is printed yet. Read with the phase gate opened, the
+       drift would be 0.22 fF at ss_hot and 0.27 fF at ff_cold (Readout
+       blocks, section 8.2).
    * - DR6 VCO range checked where the charge pump cannot go
      - A cascoded PMOS source needs about 0.5 V, which stops VCTRL near
        1.21 V at 1.71 V. A VCO that reaches 55 MHz at 1.5 V passes the old
@@ -183,8 +188,10 @@ the table below.
        and run with ``signoff sim signoff/readout.toml transfer --corner
        tt``, read lock_held = 0 with phase errors of 1.3 to 3.4 ns, and
        the driver printed lock_held = 0 and idd_ua without the figures that
-       need lock. The fault check of signoff run with that entry is not yet
-       run.
+       need lock. The fault check of the whole signoff run ran the short at
+       all three corners, which printed lock_held = 0, and reports that the
+       clean lock_held fails too, so the short can catch nothing until the
+       loop holds lock; it stays pending (Run times, section 6.1).
    * - DR9 Loop-filter area budget short
      - C1 and C2 need 3,300 um2 of plate, and a common-centroid array with a
        dummy ring takes 6,600 to 12,000 um2 where 5,000 um2 was allowed.

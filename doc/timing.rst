@@ -272,36 +272,110 @@ at 4.277 us.
 ================================
 
 CI must end within 60 minutes on two cores, about 120 CPU-minutes. The
-transfer runs of the present readout (the PFD with buf_8 outputs and the
-FB buffer of Readout blocks, section 7) took 2,696 to 2,789 CPU-seconds a
-sweep at 25 ps (``signoff sim signoff/readout.toml transfer --corner
-tt,ss_hot,ff_cold --samples 0 -j 3``, five sweeps side by side on eight
-cores), about 46 CPU-minutes. The runs that CI will make for the readout's
-transfer figures and those still to come are given in the table below, at
-that cost.
+readout's sign-off makes 40 transfer sweeps: one at tt, the corner and
+27 C sweeps of ss_hot and ff_cold, one for each of the 30 mismatch samples
+at tt, and five more in the zero-resistor fault, which signoff simulates
+at every corner although the clean row fails too.
+
+6.1 Measured
+------------
+
+The .ci/run of a fresh clone of main at the commit that keeps ngspice's
+default solver in the transfer bench (six cycles a point, of which two
+were discarded; the run ends at 4.277 us) took 6,856 s on the eight cores
+of this project's machine and ended green (SIGNOFF OPEN for the readout,
+every failing item pending). One transfer run at tt with wire resistance
+ran beside it throughout (one ngspice, nice 5), and seven scratch runs
+ran beside its last 15 minutes, so the .ci/run alone takes somewhat less.
+Its parts are given in the table below.
+
+=======================================  ===========
+run                                      8 cores
+=======================================  ===========
+.ci/run, whole                           6,856 s
+signoff run signoff/primitives.toml      62 s
+signoff run signoff/readout.toml         6,525 s
+  of which the spec check                5,220 s
+  of which the faults                    1,283 s
+signoff run signoff/pierce.toml          2 s
+=======================================  ===========
+
+signoff runs the 33 transfer jobs first, eight at a time, and the other
+benches after them. The first eight jobs (ten ngspice runs, as ss_hot and
+ff_cold run their 27 C sweep beside the corner sweep) took 929 to 1,029
+CPU-seconds a sweep and about 1,300 s of wall time, and each later wave of
+eight samples about 1,050 to 1,200 s. The fault check ran its three jobs
+(five sweeps) after the spec check, with three cores left free. Run g of
+section 5.2, the same bench to 4.677 us with three or four runs beside it,
+took 543 CPU-seconds, so a sweep costs about twice as much CPU time when
+every core runs one.
+
+The bench was then cut to five cycles a point (Readout blocks, section
+8.1), which shortens each run from 4.277 us to 4.002 us.
+
+6.2 Two cores
+-------------
+
+A sweep of the present bench costs about 8 CPU-minutes with few runs
+beside it (run g of section 5.2, 543 s for 4.677 us, scaled to the
+4.002 us run and to the cheaper preset; not measured alone). The runs that
+CI makes for the readout, and those still to come, are given in the table
+below at that cost.
 
 =================================================  ======  ===========
 run                                                sweeps  CPU-minutes
 =================================================  ======  ===========
-transfer, tt                                       1       46
-transfer, ss_hot and ff_cold, corner and 27 C      4       184
-lock_held_mc and nonlinearity_mc, 30 samples, tt   30      1,380
-zero-resistor fault, lock_held at three corners    5       230
-supply bench, three corners (to come)              3       138
-noise bench, tt (to come)                          2       92
-loop bench, three corners (to come)                3       138
-counter bench, three pin loads at three corners    9       414
+transfer, tt                                       1       8
+transfer, ss_hot and ff_cold, corner and 27 C      4       32
+lock_held_mc and nonlinearity_mc, 30 samples, tt   30      240
+zero-resistor fault, lock_held at three corners    5       40
+supply bench, three corners (to come)              3       24
+noise bench, tt (to come)                          2       16
+loop bench, three corners (to come)                3       24
+counter bench, three pin loads at three corners    9       72
   (to come)
 every other check of CI, section 4 and the PFD     none    76
-total                                                      2,698
+total                                                      532
 =================================================  ======  ===========
 
-The total is about 45 CPU-hours, some 22 times the budget, so CI on two
-cores would take about 22 hours. The options tried are those of section 5:
-wire resistance costs more than four times the capacitance-only netlist,
-which CI therefore uses, and a step coarser than 25 ps moves the ratio by
-several picoseconds. Starting the sweep closer to the lock time would save
-at most 0.7 us of the 4.7 us, and the corners and samples lock later than
-tt. No corner, sample or row was dropped, so CI does not meet its 60
-minutes, and no whole ``signoff run signoff/readout.toml`` with the
-transfer bench has been made.
+The total is about 9 CPU-hours, some 4.4 times the budget, so CI on two
+cores would take about 4.4 hours with the benches still to come, and
+about 3.3 hours with those of today (396 CPU-minutes). No corner, sample or row was dropped,
+so CI does not meet its 60 minutes on two cores.
+
+6.3 Options tried
+-----------------
+
+The options tried, and what each gave, are given in the table below.
+
+======================================================  ======================================================
+option                                                  result
+======================================================  ======================================================
+wire resistance on the readout                          more than four times the CPU time (section 5); the
+                                                        readout is extracted with capacitance only
+fixed step of 25 ps and finer                           25 ps took 2,789 CPU-seconds a sweep (section 5.1)
+step by truncation error (section 5.1)                  with reltol 1e-4, bypass and looser abstol and
+                                                        vntol: trtol 1 at 59 % of the 25 ps CPU time, two
+                                                        maximum steps within 0.08 ps; trtol 3 kept, at 28 %
+                                                        and 1.25 ps from that control
+KLU solver                                              3 to 10 % less CPU time, nonlinearity about 0.1 fF
+                                                        higher; not kept (section 5.2)
+method gear                                             slower than trapezoidal (section 5.2)
+PRESET released at 0.6 us with the ring running         more CPU time and ss_hot still settling (section 5.1)
+VCO stopped in the preset, sweep from 2.625 us         929 to 1,029 CPU-seconds for the first eight sweeps
+                                                        of a .ci/run, against 1,235 to 1,398 before (5.2);
+                                                        kept, the latest run settled 0.17 us before the
+                                                        sweep (Readout blocks, section 8.1)
+five cycles a point, one discarded                      0.275 us less a run; kept (Readout blocks, 8.1)
+PRESET held 2 us                                        no earlier lock (Readout blocks, section 8.1)
+======================================================  ======================================================
+
+What is left is the lock itself: every run of the .ci/run settled 1.0 to
+1.4 us after the release. In the run that held PRESET for 2 us, VCTRL fell
+by 0.28 V some 180 ns after the ring and the pump started and the loop
+slipped cycles, so the start of the ring and the pump, not the preset,
+sets the lock time. A start without
+that kick, or a loop that locks in fewer cycles, would shorten each run by
+up to a third; that and a smaller digital part (the PFD and lock window
+hold 206 of the readout's 371 transistors) are the next steps, and even
+both would leave CI over its two-core budget.
