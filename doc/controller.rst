@@ -85,9 +85,9 @@ which is 105 ns when REF first rises 5 ns after the release (section 2).
 The bench raises EN_BIAS and PRESET at once, and the sequencer parts them
 by one cycle, so that the preset divider is biased before PRESET joins it
 to VCTRL. Both raise EN_VCO and EN_CP together as PRESET falls, so the VCO
-stays stopped during the preset and starts with the pump. The transfer bench discards one
-cycle after each capacitance step, so two settling cycles leave one cycle
-of margin.
+stays stopped during the preset and starts with the pump. The transfer
+bench discards one cycle after each capacitance step, so two settling
+cycles leave one cycle of margin.
 
 
 2 States and timing
