@@ -15,10 +15,11 @@ source [file join [file dirname [file normalize [info script]]] transfer_figures
 # until PRESET falls, when EN_VCO and EN_CP rise together, as the
 # controller's sequencer raises them. The latest of the sign-off's runs to
 # settle within 30 ps of its final phase, a mismatch sample at tt, did so
-# 0.17 us before the sweep starts (Readout blocks, section 8.1). Each switch closes 20 ns after
-# a REF rising edge, while SENSE is low and settled, so it shares no charge.
-# The first cycle after a switch already gave the intervals of the later
-# ones, so one cycle of each point is discarded and four are measured.
+# 0.17 us before the sweep starts (Readout blocks, section 8.1). Each switch
+# closes 20 ns after a REF rising edge, while SENSE is low and settled, so
+# it shares no charge. The first cycle after a switch already gave the
+# intervals of the later ones, so one cycle of each point is discarded and
+# four are measured.
 set period           25.0
 set ref_delay        5.0
 set enable           100.0
@@ -40,7 +41,7 @@ set calibration_temp 27
 # three times the CPU time and was no closer to a tight truncation control.
 # The KLU solver saved 3 to 10 % of the CPU time but raised the
 # nonlinearity by about 0.1 fF against ngspice's default Sparse 1.3, which
-# stays (report Run times, section 5.1).
+# stays (report Run times, sections 5.1 and 5.2).
 set tolerances       {reltol=1e-4 trtol=3 bypass=1 abstol=1e-10 vntol=1e-4}
 
 set sweep_end [expr {$sweep_start + $points * $cycles * $period}]
