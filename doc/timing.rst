@@ -311,7 +311,14 @@ took 543 CPU-seconds, so a sweep costs about twice as much CPU time when
 every core runs one.
 
 The bench was then cut to five cycles a point (Readout blocks, section
-8.1), which shortens each run from 4.277 us to 4.002 us.
+8.1), which shortens each run from 4.277 us to 4.002 us. The .ci/run of a
+fresh clone of main at the commit that names the bench of the reported
+runs (five cycles a point) took 6,002 s on the eight cores and ended green:
+signoff run signoff/readout.toml 5,660 s, of which the spec check 4,825 s
+and the faults 834 s, and its sweeps took 753 to 935 CPU-seconds. The
+wire-resistance run of Readout blocks, section 8.3, ran beside its first
+75 minutes (one ngspice, nice 0). Sample 7 again held lock and no other
+run did.
 
 6.2 Two cores
 -------------

@@ -124,8 +124,8 @@ with wire resistance cost more than four times as much. A transfer sweep
 costs about 8 CPU-minutes on a free core and about twice that when every
 core runs one, and the readout's sign-off makes 40 sweeps (three corners,
 two 27 C runs, 30 mismatch samples and the zero-resistor fault). The
-.ci/run took 6,856 s on eight cores with six cycles a sweep point, and
-would take over three hours on two cores, far over the 60 minutes that CI
+.ci/run took 6,002 s on eight cores, and would take over three hours on
+two cores, far over the 60 minutes that CI
 is meant to fit (report Run times, section 6).
 
 The controller that sequences the readout, detects lock and counts the two
