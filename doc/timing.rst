@@ -369,7 +369,7 @@ KLU solver                                              3 to 10 % less CPU time,
                                                         higher; not kept (section 5.2)
 method gear                                             slower than trapezoidal (section 5.2)
 PRESET released at 0.6 us with the ring running         more CPU time and ss_hot still settling (section 5.1)
-VCO stopped in the preset, sweep from 2.625 us         929 to 1,029 CPU-seconds for the first eight sweeps
+VCO stopped in the preset, sweep from 2.625 us          929 to 1,029 CPU-seconds for the first eight sweeps
                                                         of a .ci/run, against 1,235 to 1,398 before (5.2);
                                                         kept, the latest run settled 0.17 us before the
                                                         sweep (Readout blocks, section 8.1)
@@ -381,8 +381,7 @@ What is left is the lock itself: every run of the .ci/run settled 1.0 to
 1.4 us after the release. In the run that held PRESET for 2 us, VCTRL fell
 by 0.28 V some 180 ns after the ring and the pump started and the loop
 slipped cycles, so the start of the ring and the pump, not the preset,
-sets the lock time. A start without
-that kick, or a loop that locks in fewer cycles, would shorten each run by
-up to a third; that and a smaller digital part (the PFD and lock window
+sets the lock time. A start without that kick, or a loop that locks in
+fewer cycles, would shorten each run by up to a third; that and a smaller digital part (the PFD and lock window
 hold 206 of the readout's 371 transistors) are the next steps, and even
 both would leave CI over its two-core budget.
