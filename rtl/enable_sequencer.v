@@ -59,6 +59,9 @@ module enable_sequencer #(
 
     wire change = selftest_request != selftest;
 
+    // The VCO and the pump start together as PRESET ends
+    wire loop_on_next = state_next == ACQUIRE || state_next == LOCKED || state_next == MEASURE;
+
     always @* begin
         state_next    = state;
         cycles_next   = cycles + 1'b1;
@@ -169,8 +172,8 @@ module enable_sequencer #(
             selftest <= selftest_next;
             window   <= window_next;
             en_bias  <= state_next != OFF;
-            en_vco   <= state_next == ACQUIRE || state_next == LOCKED || state_next == MEASURE;
-            en_cp    <= state_next == ACQUIRE || state_next == LOCKED || state_next == MEASURE;
+            en_vco   <= loop_on_next;
+            en_cp    <= loop_on_next;
             preset   <= state_next == PRESET;
         end
     end
