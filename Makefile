@@ -9,9 +9,9 @@ CONFIGS  := primitives readout pierce
 SOURCES  := $(wildcard layout/gavel/*.tcl) $(wildcard layout/cells/*.tcl) $(wildcard netlist/*.tcl)
 TABLES   := layout/cells/sweep.tcl layout/cells/parts.tcl
 
-.PHONY: all layouts netlists test check-rtl check-layout check-layout-primitives signoff check sizing-report clean
+.PHONY: all layouts netlists cosim test check-rtl check-layout check-layout-primitives signoff check sizing-report clean
 
-all: layouts netlists
+all: layouts netlists cosim
 
 # ------------------------------------------------------------------------------
 # Build
@@ -34,6 +34,22 @@ netlists: build/netlist/.done
 build/netlist/.done: $(SOURCES) netlist/netlister.tcl
 	tclsh netlist/netlister.tcl $(TABLES) build/netlist >/dev/null
 	touch $@
+
+# The controller as a Verilator model for ngspice's d_cosim, built by
+# ngspice's vlnggen script with K = 4, the window of the benches. vlnggen
+# names the library after its first source, so the top comes first, and it
+# exits 0 even when Verilator fails, so the library's presence is checked.
+RTL      := rtl/readout_control.v $(filter-out rtl/readout_control.v,$(sort $(wildcard rtl/*.v)))
+COSIM_K  := 4
+
+cosim: build/cosim/readout_control.so
+
+build/cosim/readout_control.so: $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen -GK=$(COSIM_K) --top-module readout_control \
+	    $(addprefix ../../,$(RTL)) >vlnggen.log 2>&1 </dev/null || { tail -20 vlnggen.log; exit 1; }
+	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,6 +4,7 @@
 
 namespace eval transfer {
     variable signals {ref vco_fb rep_lo fb rep_hi}
+    variable flag_signals {lock_rise lock_fall}
     variable lock_window_ps 100.0
     variable cs_low_ff 48.75
     variable cs_high_ff 81.25
@@ -51,12 +52,17 @@ proc transfer::read_waveform {path} {
     return $waveform
 }
 
-# Rising crossings of the level, interpolated linearly between samples. A
-# sample exactly on the level counts as the crossing.
-proc transfer::rising_edges {times values level} {
+# Crossings of the level in one direction (rising or falling), interpolated
+# linearly between samples. A sample exactly on the level counts as the
+# crossing.
+proc transfer::crossings {times values level direction} {
     if {[llength $times] != [llength $values]} {
         error "[llength $times] times for [llength $values] values"
     }
+    if {$direction ni {rising falling}} {
+        error "unknown crossing direction '$direction'"
+    }
+    set sign [expr {$direction eq "rising" ? 1.0 : -1.0}]
     set edges {}
     set last_time [lindex $times 0]
     set last_value [lindex $values 0]
@@ -64,13 +70,17 @@ proc transfer::rising_edges {times values level} {
         if {$time < $last_time} {
             error "time runs backwards at $time"
         }
-        if {$last_value < $level && $value >= $level} {
+        if {$sign * ($last_value - $level) < 0 && $sign * ($value - $level) >= 0} {
             lappend edges [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
         }
         set last_time $time
         set last_value $value
     }
     return $edges
+}
+
+proc transfer::rising_edges {times values level} {
+    crossings $times $values $level rising
 }
 
 # First line of an ngspice log that voids the run, or "". A failed dynamic
@@ -87,23 +97,16 @@ proc transfer::log_trouble {log} {
 # Edge lists
 # ------------------------------------------------------------------------------
 
-# An edge list holds one run, times in ns:
-#   enable  TIME                      EN_BIAS rising edge
-#   sweep   START CYCLES DISCARDED    first switch closing, REF cycles a point
-#   cs      CS ...                    MEMS capacitance of each point, fF
-#   idd_ua  CURRENT                   mean VDD current over the sweep
-#   ref, vco_fb, rep_lo, fb, rep_hi   rising edges, vco_fb the internal fb
-proc transfer::read_edges {path} {
-    variable signals
+# Reads a file of lines "KEY VALUE ...", with # comments. counts gives the
+# number of values of each key (-1 for any), and the keys in 'ordered' must
+# list rising times. Every key must appear once, and every value must be a
+# number. Returns a dict of key to values.
+proc transfer::read_keyed {path counts ordered} {
     set handle [open $path]
     set text [read $handle]
     close $handle
 
-    set counts {enable 1 sweep 3 cs -1 idd_ua 1}
-    foreach signal $signals {
-        dict set counts $signal -1
-    }
-    set run {}
+    set result {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -117,7 +120,7 @@ proc transfer::read_edges {path} {
         if {![dict exists $counts $key]} {
             error "$path line $number: unknown key '$key'"
         }
-        if {[dict exists $run $key]} {
+        if {[dict exists $result $key]} {
             error "$path line $number: second '$key' line"
         }
         set count [dict get $counts $key]
@@ -129,21 +132,56 @@ proc transfer::read_edges {path} {
                 error "$path line $number: '$value' is not a number"
             }
         }
-        if {$key in $signals} {
+        if {$key in $ordered} {
             set last -Inf
             foreach value $values {
                 if {$value <= $last} {
-                    error "$path line $number: $key edges not in order at $value"
+                    error "$path line $number: $key times not in order at $value"
                 }
                 set last $value
             }
         }
-        dict set run $key $values
+        dict set result $key $values
     }
     foreach key [dict keys $counts] {
-        if {![dict exists $run $key]} {
+        if {![dict exists $result $key]} {
             error "$path: no '$key' line"
         }
+    }
+    return $result
+}
+
+# An edge list holds one run, times in ns:
+#   enable  TIME                      the controller's START rising edge
+#   sweep   START CYCLES DISCARDED    first switch closing, REF cycles a point
+#   cs      CS ...                    MEMS capacitance of each point, fF
+#   idd_ua  CURRENT                   mean VDD current over the sweep
+#   ref, vco_fb, rep_lo, fb, rep_hi   rising edges, vco_fb the internal fb
+#   lock_rise, lock_fall              rising and falling edges of LOCK
+proc transfer::read_edges {path} {
+    variable signals
+    variable flag_signals
+    set counts {enable 1 sweep 3 cs -1 idd_ua 1}
+    foreach signal [concat $signals $flag_signals] {
+        dict set counts $signal -1
+    }
+    set run [read_keyed $path $counts [concat $signals $flag_signals]]
+
+    # LOCK starts low after reset, so its edges alternate from a rising one
+    set flag_edges {}
+    foreach edge [dict get $run lock_rise] {
+        lappend flag_edges [list $edge rise]
+    }
+    foreach edge [dict get $run lock_fall] {
+        lappend flag_edges [list $edge fall]
+    }
+    set expected rise
+    foreach entry [lsort -real -index 0 $flag_edges] {
+        lassign $entry time kind
+        if {$kind ne $expected} {
+            error "$path: LOCK edges do not alternate from a rising one at $time ns"
+        }
+        set expected [expr {$kind eq "rise" ? "fall" : "rise"}]
     }
 
     lassign [dict get $run sweep] start cycles discarded
@@ -158,6 +196,7 @@ proc transfer::read_edges {path} {
 
 proc transfer::write_edges {path run {comment ""}} {
     variable signals
+    variable flag_signals
     set handle [open $path w]
     foreach line [split $comment \n] {
         puts $handle "# $line"
@@ -165,7 +204,7 @@ proc transfer::write_edges {path run {comment ""}} {
     foreach key {enable sweep cs idd_ua} {
         puts $handle "$key [dict get $run $key]"
     }
-    foreach signal $signals {
+    foreach signal [concat $signals $flag_signals] {
         set times {}
         foreach time [dict get $run $signal] {
             lappend times [format %.6f $time]
@@ -217,12 +256,32 @@ proc transfer::phase_errors {ref vco_fb} {
     return $errors
 }
 
+# The rising edge of LOCK after which the flag stays high up to the time
+# 'to', if it rose at or before 'from', else ""
+proc transfer::lock_assertion {run from to} {
+    set rise ""
+    foreach edge [dict get $run lock_rise] {
+        if {$edge <= $from && ($rise eq "" || $edge > $rise)} {
+            set rise $edge
+        }
+    }
+    if {$rise eq ""} {
+        return ""
+    }
+    foreach edge [dict get $run lock_fall] {
+        if {$edge > $rise && $edge <= $to} {
+            return ""
+        }
+    }
+    return $rise
+}
+
 proc transfer::within_window {error_ps} {
     variable lock_window_ps
     expr {$error_ps ne "" && abs($error_ps) <= $lock_window_ps}
 }
 
-# Lock, phase errors and, with lock, the intervals of every point
+# Lock flag and phase errors, and with lock the intervals of every point
 proc transfer::run_figures {run} {
     lassign [dict get $run sweep] start cycles discarded
     set cycles [expr {int($cycles)}]
@@ -248,18 +307,17 @@ proc transfer::run_figures {run} {
     }
 
     set errors [phase_errors $ref [dict get $run vco_fb]]
-    set result [dict create locked 1 period $period points {}]
+    set result [dict create locked 1 phase_held 1 flag_held 0 period $period points {}]
 
-    # Lock time: the first cycle after the enable from which every cycle up
-    # to the end of the sweep is inside the window
-    set enable [dict get $run enable]
-    set lock_index ""
-    for {set index $last} {$index >= 0 && [lindex $ref $index] >= $enable} {incr index -1} {
-        if {![within_window [lindex $errors $index]]} break
-        set lock_index $index
-    }
-    if {$lock_index ne ""} {
-        dict set result lock_time_us [expr {([lindex $ref $lock_index] - $enable) / 1000.0}]
+    # Lock flag: LOCK must be high from the first REF edge of the sweep to
+    # its last measured one, and the lock time runs from the enable to the
+    # assertion that holds so
+    set rise [lock_assertion $run [lindex $ref $first] [lindex $ref $last]]
+    if {$rise ne ""} {
+        dict set result flag_held 1
+        dict set result lock_time_us [expr {($rise - [dict get $run enable]) / 1000.0}]
+    } else {
+        dict set result locked 0
     }
 
     # Measured cycles of each point
@@ -272,6 +330,7 @@ proc transfer::run_figures {run} {
             set error_ps [lindex $errors $index]
             if {![within_window $error_ps]} {
                 dict set result locked 0
+                dict set result phase_held 0
             }
             if {$error_ps eq ""} {
                 set worst Inf

@@ -78,16 +78,15 @@ LOCK_CYCLES    32       clean REF cycles before LOCK
 DROP_CYCLES    4        consecutive misses that drop LOCK
 =============  =======  =====================================================
 
-The defaults follow the transfer bench's timeline (Readout blocks, section
-8.1). Its 1 us of preset is 40 REF cycles. Its EN_BIAS and PRESET rise at
-100 ns, and the sequencer raises EN_BIAS at the fifth REF edge after reset,
-which is 105 ns when REF first rises 5 ns after the release (section 2).
-The bench raises EN_BIAS and PRESET at once, and the sequencer parts them
-by one cycle, so that the preset divider is biased before PRESET joins it
-to VCTRL. Both raise EN_VCO and EN_CP together as PRESET falls, so the VCO
-stays stopped during the preset and starts with the pump. The transfer
-bench discards one cycle after each capacitance step, so two settling
-cycles leave one cycle of margin.
+The defaults set the transfer bench's timeline (Readout blocks, section
+8.1), where this controller drives the readout through d_cosim (section
+8). The 1 us of preset is 40 REF cycles. The sequencer raises EN_BIAS at
+the fifth REF edge after reset, which is 105 ns when REF first rises 5 ns
+after the release (section 2), and PRESET one cycle later, so that the
+preset divider is biased before PRESET joins it to VCTRL. EN_VCO and EN_CP
+rise together as PRESET falls, so the VCO stays stopped during the preset
+and starts with the pump. The transfer bench discards one cycle after each
+capacitance step, so two settling cycles leave one cycle of margin.
 
 
 2 States and timing
@@ -116,8 +115,9 @@ high and is cleared otherwise.
 
 The timing from reset is given in the table below, counted in REF rising
 edges after reset_n rises with start already high, with the times that
-follow when REF first rises 5 ns after the release, as in the transfer
-bench.
+follow when REF first rises 5 ns after the release. The transfer and
+counter benches release reset at 1 ns and raise START at 10 ns, which
+gives the same times (section 8).
 
 =================================  ==========  ========
 event                              REF edge    time
@@ -332,7 +332,8 @@ with the named message. They are given in the table below.
 patch                          fault                               caught by
 =============================  ==================================  ============
 lock_after_31.patch            LOCK after 31 clean cycles          lock_exact
-unsigned_sense.patch           N_sense counts the magnitude        signed
+unsigned_sense.patch           N_sense counts the magnitude        signed, and
+                                                                   counter_fault_unsigned
 selftest_mid_window.patch      SELFTEST follows in mid-window      selftest
 settle_one_cycle.patch         one settling cycle instead of two   selftest
 =============================  ==================================  ============
@@ -342,13 +343,49 @@ bench output line that is not the bench's own, a missing PASS, an unknown
 case and a missing COUNT_CLK numerator must each fail.
 
 
-8 Not covered
+8 Model for d_cosim
+===================
+
+``make`` compiles the same RTL with ngspice's vlnggen script, which runs
+Verilator and builds build/cosim/readout_control.so, with K = 4, the window
+of the readout benches. vlnggen names the library after its first source
+file and exits 0 even when Verilator fails, so the Makefile passes
+readout_control.v first and then checks that the library exists. The
+transfer and counter benches (Readout blocks, sections 8 and 9) load it as
+a d_cosim instance through bench/readout_deck.tcl. Its inputs are taken in
+the port order of readout_control, and its outputs are the eight single
+bits followed by N_sense and N_span, each most significant bit first, as
+Verilator's port list for the model gives them. The analog inputs pass an
+adc_bridge at VDD / 2 with 1 ps of delay, the model's outputs follow 1 ps
+after their input event, and the enables and LOCK drive the readout through
+a dac_bridge with 100 ps ramps.
+
+With reset released at 1 ns and START rising at 10 ns, the controller
+raises EN_BIAS at 105 ns, PRESET at 130 ns and EN_VCO and EN_CP at
+1130 ns, and with MISS low throughout LOCK follows 32 REF cycles later, at
+1930 ns (test transfer_ideal_driver, on the readout of ideal elements,
+reads a lock time of 1.920 us from the START crossing). The transfer bench
+takes MISS from the readout's lock window and holds COUNT_CLK, the
+self-test request and the counter's edge inputs low, so the counter makes
+no events there. The counter bench holds MISS low instead, so that MEASURE
+starts whatever the loop's phase offset, and drives COUNT_CLK at
+40 MHz x 201 / 16 = 502.5 MHz from 1900 ns.
+
+The codes of a window become valid at the third REF rising edge after the
+REF edge of the window's last pair. The counter bench takes each window's
+cycles from that rule, and test counter_window_rule checks it by running
+the model alone in ngspice on ideal edges with one long sense interval in
+the first cycle of one window and in the last cycle of the next: a rule one
+cycle off in either direction misses one of them by 2.4 counts.
+
+
+9 Not covered
 =============
 
-The bench drives the controller from an ideal model of the readout, so the
-real lock window, its stuck cases and the real edges come in only with
-d_cosim in the transfer bench, which is not built. The counter bench of the
-architecture, with its comparison against ngspice, is not built either.
-Metastability is not simulated, because Icarus resolves every sample at once.
-No case runs with COUNT_CLK below its 320 MHz bound, and none with a jittered
-COUNT_CLK. The RTL has not been synthesised.
+The Icarus bench drives the controller from an ideal model of the readout.
+The real lock window and the real edges come in through d_cosim in the
+transfer and counter benches, but the lock window's stuck cases are
+exercised only by its own bench. Metastability is not simulated, because
+Icarus resolves every sample at once. No case runs with COUNT_CLK below its
+320 MHz bound, and none with a jittered COUNT_CLK. The RTL has not been
+synthesised.

@@ -20,11 +20,11 @@ no requirement was eased to reach it.
 The repository, CI, the sign-off plumbing, the six primitives of the
 library, the layout query and the loop sizing script are built at present.
 The six readout blocks exist with their benches, the readout top cell with
-its transfer bench, and the controller with its Icarus bench. The d_cosim
-model of the controller in the transfer bench, the supply, noise, loop and
-counter benches and the Pierce amplifier do not exist yet, so the last
-column names the planned test or run and marks it not yet run where its
-part is missing.
+its transfer and counter benches, and the controller with its Icarus bench
+and its d_cosim model, which drives the readout in both benches. The
+supply, noise and loop benches and the Pierce amplifier do not exist yet,
+so the last column names the planned test or run and marks it not yet run
+where its part is missing.
 
 The findings, their fixes and the test or run that covers each are given in
 the table below.
@@ -170,7 +170,9 @@ the table below.
        7,864.33 (production). The bench requires every code within one count
        of the interval over T_REF / p and equal to the COUNT_CLK edges that
        it counts between its own readout edges (Controller, section 6.2).
-       The counter bench and its comparison with ngspice are not yet built.
+       The counter bench compares the codes of 16-cycle windows on the
+       extracted readout with the ngspice edge times of the same cycles,
+       row code_error at every corner (Readout blocks, section 9).
    * - DR8 Planted faults and the rows that must catch them
      - The starving-device and zero-resistor patches fail LVS before any
        bench runs. The catching row named for the VCO fault,
@@ -259,8 +261,11 @@ The cases, the rules adopted and their state are given in the table below.
        from 160 ps ahead of REP_LO to 160 ps behind it at K 8 and reads
        -20, -5, 0, 5 and 21 against -20.49, -5.12, 0, 5.12 and 20.49
        (Controller, section 6.2). The planted fault unsigned_sense.patch,
-       which counts the magnitude, fails it. The counter check at 48.75 fF
-       with 0, 50 and 100 fF of pin waits for the counter bench.
+       which counts the magnitude, fails it. The counter bench runs
+       48.75 fF with 0, 50 and 100 fF of pin on the extracted readout at
+       every corner, row code_error (Readout blocks, section 9), and the
+       same patch in the controller model fails that bench's figure on the
+       readout of ideal elements (test counter_fault_unsigned).
    * - C2 COUNT_CLK that samples only two phases
      - 500 MHz from the reference is 12.5 times 40 MHz, so the sampling phase
        repeats every two reference cycles and every edge is sampled on one
@@ -272,7 +277,8 @@ The cases, the rules adopted and their state are given in the table below.
      - The rule, with p at least 2^(K+3), is stated in Controller, section
        4.3. The Icarus bench case count_odd (p 3201 at K 8) reads 96 ps and
        240 ps within one count, and count_even, at 500 MHz (p 3200), reads 0
-       and 0 for both, the failing case. The counter bench is not built.
+       and 0 for both, the failing case. The counter bench runs COUNT_CLK at
+       40 MHz x 201 / 16 (Readout blocks, section 9).
    * - C3 MISS shorter than a REF period
      - With FB 2 ns late and a 0.3 ns window, MISS is high from about 0.3 ns
        to 2 ns after the REF edge. The detector samples on the next REF
@@ -287,8 +293,10 @@ The cases, the rules adopted and their state are given in the table below.
        detector with a model of the cell, whose MISS is held for a period.
        A steady 2 ns lag never asserts LOCK (lock_lag), nor does a miss held
        for one cycle in every 32 (lock_isolated). The unheld MISS of this
-       case asserts LOCK after 32 cycles (miss_unheld). The real cell and
-       the RTL run together only with d_cosim, which is not built.
+       case asserts LOCK after 32 cycles (miss_unheld). In the transfer
+       bench the controller's lock detector takes MISS from the extracted
+       lock window through d_cosim, and LOCK did not rise in the tt run,
+       where FB lay about 300 ps ahead of REF (Readout blocks, section 8.1).
    * - C4 Supply row blind to lost lock
      - At ss_hot the loop may settle at 39 MHz at 1.71 V. FB, REP_LO and
        REP_HI still come from one VCO edge, so the ratio and the reading

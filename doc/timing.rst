@@ -255,18 +255,31 @@ g    VCO stopped in the preset, to 4.677 us    3-4    543 s     d        0.75 ps
 h    g with KLU                                3-4    526 s     g        1.27 ps   0.276 fF
 ===  ========================================  =====  ========  =======  ========  ============
 
-Run c had not reached 1.5 us when a and b had finished, and was stopped.
-The same deck run by signoff in the .ci/run and by hand (d and e) gave
-ratios 0.48 ps apart, which is the spread of trtol 3 between two runs of
-one deck. KLU saved 3 to 10 % of the CPU time, but both of its runs gave a
+Run c had not reached 1.5 us when a and b had finished, and was stopped. The
+same deck run by signoff in the .ci/run and by hand (d and e) gave ratios
+0.48 ps apart, which is the spread of trtol 3 between two runs of one deck.
+KLU saved 3 to 10 % of the CPU time, but both of its runs gave a
 nonlinearity about 0.1 fF above their Sparse pair, where the tight control
-of section 5.1 gave 0.212 fF, so the bench keeps Sparse. With the VCO stopped
-during the preset, seven copies run to 2.6 us side by side (the settling
-runs of Readout blocks, section 8.1, about ten runs on the eight cores)
-took 265 to 296 CPU-seconds each, about what run a took for 1.5 us with
-the ring running, so the free-running ring was the costliest part of the
-preset. It did not lengthen the lock. The sweep now starts at 2.625 us, 0.4 us earlier, and the run ends
-at 4.277 us.
+of section 5.1 gave 0.212 fF, so the bench kept Sparse at first. With the
+VCO stopped during the preset, seven copies run to 2.6 us side by side (the
+settling runs of Readout blocks, section 8.1, about ten runs on the eight
+cores) took 265 to 296 CPU-seconds each, about what run a took for 1.5 us
+with the ring running, so the free-running ring was the costliest part of
+the preset. It did not lengthen the lock. The sweep now starts at 2.625 us,
+0.4 us earlier, and the run ends at 4.277 us.
+
+After the controller came into the bench through d_cosim (Readout blocks,
+section 8.1), two more pairs were run by hand from the tt deck, read with
+the same scratch script. The pair of the deck before the controller ran
+apart, with different runs beside each, and took 661 CPU-seconds with Sparse
+and 427 with KLU, a nonlinearity of 0.281 and 0.230 fF and readings within
+0.052 fF of each other. The pair of the deck with the controller ran side by
+side with six to eight runs on the eight cores and took 746 CPU-seconds with
+Sparse and 688 with KLU, 8 % less, a nonlinearity of 0.211 and 0.210 fF and
+readings within 0.013 fF. The same Sparse deck, run earlier with four runs
+beside it, gave readings equal to those of its pair to the last digit and
+took 611 CPU-seconds. The side-by-side pair is the fair measure of the
+solvers, and with readings this close the benches now use KLU.
 
 6 Budget with the transfer bench
 ================================
@@ -358,15 +371,20 @@ The options tried, and what each gave, are given in the table below.
 ======================================================  ======================================================
 option                                                  result
 ======================================================  ======================================================
-wire resistance on the readout                          more than four times the CPU time (section 5); the
-                                                        readout is extracted with capacitance only
+wire resistance on the readout                          more than four times the CPU time (section 5), 6.7
+                                                        times in one KLU pair; the readout is extracted with
+                                                        capacitance only (Readout blocks, section 8.3)
 fixed step of 25 ps and finer                           25 ps took 2,789 CPU-seconds a sweep (section 5.1)
 step by truncation error (section 5.1)                  with reltol 1e-4, bypass and looser abstol and
                                                         vntol: trtol 1 at 59 % of the 25 ps CPU time, two
                                                         maximum steps within 0.08 ps; trtol 3 kept, at 28 %
                                                         and 1.25 ps from that control
-KLU solver                                              3 to 10 % less CPU time, nonlinearity about 0.1 fF
-                                                        higher; not kept (section 5.2)
+KLU solver                                              3 to 10 % less CPU time in two early pairs, with the
+                                                        nonlinearity about 0.1 fF higher; 8 % less in a pair
+                                                        with the controller, readings within 0.013 fF; kept
+                                                        (section 5.2)
+COUNT_CLK from a digital source in the counter bench    a pulse source cost 1.6 times the CPU time per
+                                                        microsecond of a transfer run (Readout blocks, 9.1)
 method gear                                             slower than trapezoidal (section 5.2)
 PRESET released at 0.6 us with the ring running         more CPU time and ss_hot still settling (section 5.1)
 VCO stopped in the preset, sweep from 2.625 us          929 to 1,029 CPU-seconds for the first eight sweeps

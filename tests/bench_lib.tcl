@@ -79,3 +79,74 @@ proc row_limit {config name bound} {
     }
     return [dict get $limits $bound]
 }
+
+# ------------------------------------------------------------------------------
+# Command bench drivers
+# ------------------------------------------------------------------------------
+
+# Runs a driver with only the signoff variables given (name, value pairs).
+# Returns its exit code and output.
+proc run_driver {script variables} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $variables
+    set code [catch {exec tclsh $script 2>@1} output]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return [list $code $output]
+}
+
+# Runs a driver on the readout of ideal elements, in a fresh folder named
+# after the driver and the run, with a header of the made-up kit nokit.
+# Returns the output and the folder.
+proc run_ideal_driver {script name temp} {
+    global root
+    set folder [file join $root build tests [file rootname [file tail $script]] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open $folder/header.spice w]
+    puts $handle "* nokit header\n.option seed=1\n.temp $temp\n.param vdd=1.8"
+    close $handle
+    lassign [run_driver $script [list SIGNOFF_HEADER $folder/header.spice \
+        SIGNOFF_NETLIST $root/tests/cases/transfer/ideal_readout.spice \
+        SIGNOFF_DIR $folder SIGNOFF_TEMP $temp SIGNOFF_VDD 1.8]] code output
+    if {$code} {
+        error "driver failed: $output"
+    }
+    return [list $output $folder]
+}
+
+# A driver must exit non-zero, printing none of its figures, without its
+# header, with a netlist of the made-up kit nokit that holds no readout, and
+# from a copy of the benches without the controller model
+proc check_driver_inputs {script figure} {
+    global root
+    set bench [file rootname [file tail $script]]
+    set folder [file join $root build tests $bench driver]
+    file delete -force $folder
+    file mkdir $folder
+    set variables [list SIGNOFF_HEADER $folder/no_such_header.spice SIGNOFF_NETLIST $folder/cells.spice \
+        SIGNOFF_DIR $folder SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8]
+    lassign [run_driver $script $variables] code output
+    check {$code != 0 && [string match "*cannot read*" $output]} $output
+
+    foreach name {header cells} {
+        set handle [open $folder/$name.spice w]
+        puts $handle "* nokit $name"
+        close $handle
+    }
+    dict set variables SIGNOFF_HEADER $folder/header.spice
+    lassign [run_driver $script $variables] code output
+    check {$code != 0 && [string match "*ngspice*" $output]} $output
+    check {[string first $figure $output] < 0} $output
+
+    set copy [file join $folder copy]
+    file mkdir $copy
+    file copy [file dirname $script] $copy/bench
+    lassign [run_driver $copy/bench/[file tail $script] $variables] code output
+    check {$code != 0 && [string match "*cannot read the controller model*" $output]} $output
+}

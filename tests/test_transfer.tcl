@@ -34,6 +34,15 @@ test transfer_crossing_ramp {
     check {[near [lindex $edges 1] 6.5e-9 1e-18]} $edges
 }
 
+test transfer_crossing_falling {
+    set waveform [transfer::read_waveform $transfer_cases/crossing_ramp.txt]
+    set edges [transfer::crossings [dict get $waveform time] [dict get $waveform v(a)] 0.9 falling]
+    check {[llength $edges] == 2} $edges
+    check {[near [lindex $edges 0] 3.5e-9 1e-18]} $edges
+    check {[near [lindex $edges 1] 9.0e-9 1e-18]} $edges
+    must_fail {transfer::crossings {0 1} {0 1} 0.5 both} "*unknown crossing direction*"
+}
+
 test transfer_crossing_garbled {
     set folder [file join $root build tests transfer]
     file mkdir $folder
@@ -113,7 +122,7 @@ test transfer_phase_errors {
 test transfer_linear {
     set figures [transfer_figures linear]
     check {[dict get $figures lock_held] == 1} $figures
-    check {[near [dict get $figures lock_time_us] 0.405]} $figures
+    check {[near [dict get $figures lock_time_us] 0.9]} $figures
     check {[near [dict get $figures nonlinearity_ff] 0.0 1e-9]} $figures
     check {[near [dict get $figures temp_drift_ff] 0.0 1e-9]} $figures
     check {[near [dict get $figures idd_ua] 150.0]} $figures
@@ -143,7 +152,60 @@ test transfer_phase_past_calibration {
 test transfer_phase_discarded {
     set figures [transfer_figures phase_past_discarded]
     check {[dict get $figures lock_held] == 1} $figures
-    check {[near [dict get $figures lock_time_us] 1.555]} $figures
+    check {[near [dict get $figures lock_time_us] 0.9]} $figures
+}
+
+# ------------------------------------------------------------------------------
+# Lock flag
+# ------------------------------------------------------------------------------
+
+# LOCK must be high from the first REF edge of the sweep (1030 ns) to its
+# last measured one (2655 ns)
+test transfer_flag_first_edge {
+    set inside [transfer_figures flag_inside]
+    check {[dict get $inside lock_held] == 1} $inside
+    check {[near [dict get $inside lock_time_us] 0.9295]} $inside
+    set late [transfer_figures flag_late]
+    check {[dict get $late lock_held] == 0} $late
+    check {[lsort [dict keys $late]] eq {idd_ua lock_held}} $late
+}
+
+test transfer_flag_dropped {
+    foreach name {flag_dropped flag_none} {
+        set figures [transfer_figures $name]
+        check {[dict get $figures lock_held] == 0} "$name $figures"
+        check {![dict exists $figures lock_time_us]} "$name $figures"
+    }
+    set inside [transfer_figures flag_fall_inside]
+    check {[dict get $inside lock_held] == 0} $inside
+    set after [transfer_figures flag_fall_after]
+    check {[dict get $after lock_held] == 1} $after
+    check {[near [dict get $after lock_time_us] 0.9]} $after
+}
+
+# Of two assertions the one that holds through the sweep sets the lock time
+test transfer_flag_relock {
+    set figures [transfer_figures flag_relock]
+    check {[dict get $figures lock_held] == 1} $figures
+    check {[near [dict get $figures lock_time_us] 0.8]} $figures
+}
+
+# The flag of the 27 C run counts as well
+test transfer_flag_calibration {
+    set figures [transfer_figures linear flag_late]
+    check {[dict get $figures lock_held] == 0} $figures
+}
+
+# The phase alone no longer makes lock: the run keeps both verdicts
+test transfer_flag_and_phase {
+    set result [transfer::run_figures [transfer_case flag_late]]
+    check {[dict get $result phase_held] == 1 && [dict get $result flag_held] == 0} $result
+    set result [transfer::run_figures [transfer_case phase_past]]
+    check {[dict get $result phase_held] == 0 && [dict get $result flag_held] == 1} $result
+}
+
+test transfer_flag_unordered {
+    must_fail {transfer_case flag_unordered} "*LOCK edges do not alternate*"
 }
 
 # ------------------------------------------------------------------------------
@@ -203,12 +265,28 @@ test transfer_missing_edge {
 
 test transfer_garbled {
     must_fail {transfer_case garbled} "*not a number*"
+    set folder [file join $root build tests transfer]
+    file mkdir $folder
+    set handle [open $transfer_cases/linear.txt]
+    set text [read $handle]
+    close $handle
+    set handle [open $folder/unordered_ref.txt w]
+    puts $handle [string map {"ref 5.000000 30.000000" "ref 30.000000 5.000000"} $text]
+    close $handle
+    must_fail {transfer::read_edges $folder/unordered_ref.txt} "*ref times not in order at 5.000000*"
 }
 
 test transfer_empty {
     must_fail {transfer_case no_data} "*no 'enable' line*"
     set folder [file join $root build tests transfer]
     file mkdir $folder
+    set handle [open $transfer_cases/linear.txt]
+    set text [read $handle]
+    close $handle
+    set handle [open $folder/no_lock_lines.txt w]
+    puts $handle [regsub -all -line {^lock_(rise|fall).*$} $text ""]
+    close $handle
+    must_fail {transfer::read_edges $folder/no_lock_lines.txt} "*no 'lock_rise' line*"
     close [open $folder/empty_edges.txt w]
     must_fail {transfer::read_edges $folder/empty_edges.txt} "*no 'enable' line*"
     must_fail {transfer_case no_such_case} "*"
@@ -216,30 +294,7 @@ test transfer_empty {
 
 # The driver exits non-zero without its inputs or when ngspice fails
 test transfer_driver_inputs {
-    set folder [file join $root build tests transfer driver]
-    file delete -force $folder
-    file mkdir $folder
-    set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_HEADER $folder/no_such_header.spice SIGNOFF_NETLIST $folder/cells.spice \
-        SIGNOFF_DIR $folder SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8]
-    set code [catch {exec tclsh $root/bench/transfer.tcl 2>@1} output]
-    check {$code != 0 && [string match "*cannot read*" $output]} $output
-
-    # A header and netlist of the made-up kit nokit, with no readout in them
-    foreach name {header cells} {
-        set handle [open $folder/$name.spice w]
-        puts $handle "* nokit $name"
-        close $handle
-    }
-    set ::env(SIGNOFF_HEADER) $folder/header.spice
-    set code [catch {exec tclsh $root/bench/transfer.tcl 2>@1} output]
-    check {$code != 0 && [string match "*ngspice*" $output]} $output
-    check {[string first "lock_held" $output] < 0} $output
-
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
+    check_driver_inputs $root/bench/transfer.tcl lock_held
 }
 
 # ------------------------------------------------------------------------------
@@ -249,24 +304,7 @@ test transfer_driver_inputs {
 # Figures printed by the driver on the ideal readout at one temperature
 proc transfer_ideal_run {temp} {
     global root
-    set folder [file join $root build tests transfer ideal_$temp]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open $folder/header.spice w]
-    puts $handle "* nokit header\n.option seed=1\n.temp $temp\n.param vdd=1.8"
-    close $handle
-    set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_HEADER $folder/header.spice \
-        SIGNOFF_NETLIST $root/tests/cases/transfer/ideal_readout.spice \
-        SIGNOFF_DIR $folder SIGNOFF_TEMP $temp SIGNOFF_VDD 1.8]
-    set code [catch {exec tclsh $root/bench/transfer.tcl 2>@1} output]
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    if {$code} {
-        error "driver failed: $output"
-    }
+    lassign [run_ideal_driver $root/bench/transfer.tcl ideal_$temp $temp] output folder
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -279,17 +317,20 @@ proc transfer_ideal_run {temp} {
 }
 
 # Each closed switch must add one 3.25 fF step to SENSE and none to the
-# replicas. The line locks fb from the first REF edge after the enable's
-# crossing at 100.5 ns. The ideal comparators bend the ratio by about 0.3 fF,
-# so the steps are held to 10 %. The span of 143.70 ps was recorded with the
-# bench's own step settings (143.31 ps with a 10 ps maximum step, reltol
-# 1e-4 and trtol 1), against 138.6 ps for 4 kOhm ln 2 50 fF.
+# replicas. The ideal readout holds MISS low, so the controller, whose START
+# crosses at 10.05 ns, raises EN_CP at the REF edge at 1130 ns and LOCK 32
+# REF cycles later, at 1930 ns plus the 1 ps delays and half the 100 ps
+# output ramp, a lock time of 1.920 us. The ideal comparators bend the ratio
+# by about 0.3 fF, so the steps are held to 10 %. The span of 143.70 ps was
+# recorded with the bench's own step settings (143.31 ps with a 10 ps
+# maximum step, reltol 1e-4 and trtol 1), against 138.6 ps for 4 kOhm ln 2
+# 50 fF.
 test transfer_ideal_driver {
     foreach temp {27 125} {
         set figures [transfer_ideal_run $temp]
         set folder [dict get $figures folder]
         check {[dict get $figures lock_held] == 1} $figures
-        check {[near [dict get $figures lock_time_us] 0.0045]} $figures
+        check {[near [dict get $figures lock_time_us] 1.920 0.0002]} $figures
         check {[near [dict get $figures idd_ua] 1800.0 0.01]} $figures
         check {[near [dict get $figures temp_drift_ff] 0.0]} $figures
         check {[dict get $figures nonlinearity_ff] < 0.65} $figures

@@ -19,14 +19,15 @@ and test it:
     make
     make check
 
-`make` draws every layout into build/ (Magic .mag and GDS) and writes the
-schematic netlists. `make check` runs the project's own tests (the layout
-query on each readout block among them), the layout query on the primitives
-(`make check-layout-primitives`) and then `signoff run` on every
-configuration in signoff/. Only a run whose last line
+`make` draws every layout into build/ (Magic .mag and GDS), writes the
+schematic netlists and builds the controller's Verilator model that the
+readout benches load through d_cosim (build/cosim/). `make check` runs the
+project's own tests (the layout query on each readout block among them), the
+layout query on the primitives (`make check-layout-primitives`) and then
+`signoff run` on every configuration in signoff/. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in signoff/pending, which holds every figure not yet met and
-every part not yet built.
+failed is listed in signoff/pending, which holds every figure not yet met
+and every part not yet built.
 
 ## 2 Tools
 
@@ -38,9 +39,9 @@ PDK (sky130A) under `PDK_ROOT` (default /opt/pdk).
 | signoff | DRC, LVS, extraction, benches over corners and mismatch, and the verdict |
 | magic   | drawing the layouts from the Tcl procs, and extraction inside signoff |
 | netgen, klayout | LVS and DRC inside signoff |
-| ngspice | benches and the project's bench tests |
+| ngspice | benches and the project's bench tests, d_cosim, and its vlnggen script, which builds the controller's model for the benches |
 | tclsh   | the netlister and the tests (Tcl 8.6) |
-| iverilog, verilator | the controller's Icarus bench and its lint |
+| iverilog, verilator, g++ | the controller's Icarus bench, its lint, and its Verilator model for d_cosim |
 | make    | the build |
 
 .ci/run installs the Debian packages that are missing and then runs
@@ -117,10 +118,12 @@ extracts as generic poly, so resistor arrays are flattened into their block
 | loop_filter | 36 kOhm res_high_po zero resistor, C1 of 6 pF and C2 of 0.25 pF from a MIM bank | loop_filter: zero and C2 pole of the impedance at each corner |
 | pfd | two sky130_fd_sc_hd__dfrtp_1 flip-flops, a NAND2 and a buffer in the reset path, tap cells | pfd: reset overlap, dead zone, mean UP minus DN over -2 to +2 ns and its gain |
 | lock_window | two sampling flops behind starved-inverter window delays, flag NAND, MISS flop on the falling REF edge | lock_window: window for lag and lead, MISS at every REF edge with a steady 2 ns lag and with UP or DN stuck |
-| readout | the six blocks above, VCTRL preset divider and transmission gate, five sky130_fd_sc_hd__buf_2 output buffers, the PFD's FB buffer and two equal loads on the replica edges, met5 VDD and VSS trunks | transfer (bench/transfer.tcl, a tclsh driver): lock held, lock time, nonlinearity, temperature drift and supply current over the eleven sweep points; the supply, noise, loop and counter benches are pending |
+| readout | the six blocks above, VCTRL preset divider and transmission gate, five sky130_fd_sc_hd__buf_2 output buffers, the PFD's FB buffer and two equal loads on the replica edges, met5 VDD and VSS trunks | transfer (bench/transfer.tcl, a tclsh driver, with the controller in d_cosim): lock held, lock time, nonlinearity, temperature drift and supply current over the eleven sweep points; counter (bench/counter.tcl): the controller's codes against the edge times at 0, 50 and 100 fF of pin; the supply, noise and loop benches are pending |
 
 The readout is extracted with capacitance only, because its transfer runs
-with wire resistance cost more than four times as much. A transfer sweep
+with wire resistance cost several times as much. One transfer run at tt
+with wire resistance read within 0.12 fF of the capacitance-only run
+(report Readout blocks, section 8.3). A transfer sweep
 costs about 8 CPU-minutes on a free core and about twice that when every
 core runs one, and the readout's sign-off makes 40 sweeps (three corners,
 two 27 C runs, 30 mismatch samples and the zero-resistor fault). The
@@ -131,7 +134,11 @@ is meant to fit (report Run times, section 6).
 The controller that sequences the readout, detects lock and counts the two
 intervals is Verilog under rtl/, and the report Controller in doc/ is its
 datasheet. `make test` runs its Verilator lint and its Icarus bench cases
-with the other tests, and `make check-rtl` runs them alone.
+with the other tests, and `make check-rtl` runs them alone. `make` also
+compiles it with ngspice's vlnggen script into a Verilator model
+(build/cosim/readout_control.so, K = 4) that the transfer and counter
+benches load through d_cosim, so the enables and LOCK in those runs come
+from the controller.
 
 The pending list names the blocks that are not built yet. `make
 sizing-report` reruns the loop sizing at each corner's measured Kvco
