@@ -91,12 +91,11 @@ signoff: all
 	done; \
 	exit $$status
 
+# The tests and the layout query run beside the sign-off, which keeps every
+# core busy for most of an hour. Each target's output is printed whole when
+# it ends, and every target runs even after another fails.
 check: all
-	@status=0; \
-	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory check-layout-primitives || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	exit $$status
+	@$(MAKE) --no-print-directory --output-sync=target --keep-going -j3 test check-layout-primitives signoff
 
 # Loop sizing at each corner's measured Kvco, committed as doc/loop_corners.txt
 sizing-report:

@@ -352,15 +352,17 @@ zero-resistor fault, lock_held at three corners    5       40
 supply bench, three corners (to come)              3       24
 noise bench, tt (to come)                          2       16
 loop bench, three corners (to come)                3       24
-counter bench, three pin loads at three corners    9       72
-  (to come)
+counter bench, three pins in one run, three        3       57
+  corners, 5.46 us a run
 every other check of CI, section 4 and the PFD     none    76
-total                                                      532
+total                                                      517
 =================================================  ======  ===========
 
-The total is about 9 CPU-hours, some 4.4 times the budget, so CI on two
-cores would take about 4.4 hours with the benches still to come, and
-about 3.3 hours with those of today (396 CPU-minutes). No corner, sample or row was dropped,
+The counter runs are those of Readout blocks, section 9.2 (1,078 to 1,179
+CPU-seconds each, three runs on the eight cores). The total is about
+8.6 CPU-hours, some 4.3 times the budget, so CI on two cores would take
+about 4.3 hours with the benches still to come, and about 3.8 hours with
+those of today (453 CPU-minutes). No corner, sample or row was dropped,
 so CI does not meet its 60 minutes on two cores.
 
 6.3 Options tried

@@ -22,8 +22,8 @@ and test it:
 `make` draws every layout into build/ (Magic .mag and GDS), writes the
 schematic netlists and builds the controller's Verilator model that the
 readout benches load through d_cosim (build/cosim/). `make check` runs the
-project's own tests (the layout query on each readout block among them), the
-layout query on the primitives (`make check-layout-primitives`) and then
+project's own tests (the layout query on each readout block among them) and
+the layout query on the primitives (`make check-layout-primitives`) beside
 `signoff run` on every configuration in signoff/. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which holds every figure not yet met
