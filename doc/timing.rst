@@ -333,6 +333,21 @@ wire-resistance run of Readout blocks, section 8.3, ran beside its first
 75 minutes (one ngspice, nice 0). Sample 7 again held lock and no other
 run did.
 
+With the controller in the transfer bench, KLU and the counter bench, the
+.ci/run of a fresh clone of main at c9df9db took 6,463 s on the eight
+cores and ended green: signoff run signoff/readout.toml 6,375 s, of which
+the spec check 5,644 s and the faults 728 s. make check ran the tests and
+the layout query beside the sign-off, so the spec check started about
+1.5 minutes into the run. The transfer sweeps took 829 to 954
+CPU-seconds, and the three counter runs 1,002 to 1,181 CPU-seconds. signoff
+ran the transfer jobs first and then the other benches in the order of
+the configuration, so the counter runs, then listed after the lock window,
+ran from about 70 to 93 minutes into the run with few runs beside them.
+They now stand first among the other benches. An earlier .ci/run at
+cd3ee68, with the tests before the sign-off, was stopped after about
+70 minutes, when its spec check had started 16 minutes into the run and
+projected the whole to about 6,900 s.
+
 6.2 Two cores
 -------------
 

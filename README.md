@@ -121,15 +121,15 @@ extracts as generic poly, so resistor arrays are flattened into their block
 | readout | the six blocks above, VCTRL preset divider and transmission gate, five sky130_fd_sc_hd__buf_2 output buffers, the PFD's FB buffer and two equal loads on the replica edges, met5 VDD and VSS trunks | transfer (bench/transfer.tcl, a tclsh driver, with the controller in d_cosim): lock held, lock time, nonlinearity, temperature drift and supply current over the eleven sweep points; counter (bench/counter.tcl): the controller's codes against the edge times at 0, 50 and 100 fF of pin; the supply, noise and loop benches are pending |
 
 The readout is extracted with capacitance only, because its transfer runs
-with wire resistance cost several times as much. One transfer run at tt
-with wire resistance read within 0.12 fF of the capacitance-only run
-(report Readout blocks, section 8.3). A transfer sweep
-costs about 8 CPU-minutes on a free core and about twice that when every
-core runs one, and the readout's sign-off makes 40 sweeps (three corners,
-two 27 C runs, 30 mismatch samples and the zero-resistor fault). The
-.ci/run took 6,002 s on eight cores, and would take over three hours on
-two cores, far over the 60 minutes that CI
-is meant to fit (report Run times, section 6).
+with wire resistance cost several times as much. One transfer run at tt with
+wire resistance read within 0.12 fF of the capacitance-only run (report
+Readout blocks, section 8.3). A transfer sweep costs about 8 CPU-minutes on
+a free core and about twice that when every core runs one, and the readout's
+sign-off makes 40 sweeps (three corners, two 27 C runs, 30 mismatch samples
+and the zero-resistor fault). The .ci/run took 6,463 s on eight cores, with
+the counter bench and the controller in the benches, and would take nearly
+four hours on two cores, far over the 60 minutes that CI is meant to fit
+(report Run times, section 6).
 
 The controller that sequences the readout, detects lock and counts the two
 intervals is Verilog under rtl/, and the report Controller in doc/ is its
