@@ -4,7 +4,6 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] counter_figures.tcl]
-source [file join [file dirname [file normalize [info script]]] readout_deck.tcl]
 
 # ------------------------------------------------------------------------------
 # Timeline
@@ -64,12 +63,7 @@ proc deck_text {temp} {
         lappend lines "cload_$output $output 0 ${load_ff}f"
     }
 
-    set bits d_code_valid
-    foreach code {n_sense n_span} {
-        for {set bit 23} {$bit >= 0} {incr bit -1} {
-            lappend bits d_$code$bit
-        }
-    }
+    set bits [concat d_code_valid [readout_deck::code_nodes]]
     lappend lines "" ".control" "set num_threads=1" \
         "option $readout_deck::tolerances" "option temp=$temp" \
         "save v(ref) v(rep_lo) v(fb) v(rep_hi)" \

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] transfer_figures.tcl]
+source [file join [file dirname [file normalize [info script]]] readout_deck.tcl]
 
 namespace eval counter {
     variable signals {ref rep_lo fb rep_hi}
@@ -41,13 +42,7 @@ proc counter::read_codes {path} {
         lappend names [string trim [lindex $lines $index]]
         incr index
     }
-    set expected [list d_code_valid]
-    foreach code {n_sense n_span} {
-        for {set bit 23} {$bit >= 0} {incr bit -1} {
-            lappend expected d_$code$bit
-        }
-    }
-    if {$names ne $expected} {
+    if {$names ne [concat d_code_valid [readout_deck::code_nodes]]} {
         error "$path: the table holds [llength $names] nodes, not d_code_valid and the 48 code bits"
     }
 
@@ -185,13 +180,7 @@ proc counter::expected {run first last} {
     set phases {}
     for {set index $first} {$index <= $last} {incr index} {
         set time [lindex $ref $index]
-        foreach signal {rep_lo fb rep_hi} {
-            set edge [transfer::nearest [dict get $run $signal] $time]
-            if {$edge eq "" || abs($edge - $time) > $period / 4.0} {
-                error "no $signal edge within a quarter period of REF at $time ns"
-            }
-            set $signal $edge
-        }
+        lassign [transfer::cycle_edges $run $time $period] rep_lo fb rep_hi
         set sense [expr {$sense + $fb - $rep_lo}]
         set span [expr {$span + $rep_hi - $rep_lo}]
         lappend phases [expr {1000.0 * ($rep_lo - $time)}]

@@ -91,11 +91,7 @@ proc readout_deck::controller_lines {analog {digital {}}} {
     foreach name $outputs {
         lappend results d_$name
     }
-    foreach code {n_sense n_span} {
-        for {set bit 23} {$bit >= 0} {incr bit -1} {
-            lappend results d_$code$bit
-        }
-    }
+    lappend results {*}[code_nodes]
     set drivers {}
     foreach name $driven {
         lappend drivers d_$name
@@ -123,6 +119,17 @@ proc readout_deck::switched_capacitor {name node cap_ff close} {
 
 proc readout_deck::switch_model {} {
     return ".model mems_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+}
+
+# Digital nodes of the two 24-bit codes, most significant bit first
+proc readout_deck::code_nodes {} {
+    set nodes {}
+    foreach code {n_sense n_span} {
+        for {set bit 23} {$bit >= 0} {incr bit -1} {
+            lappend nodes d_$code$bit
+        }
+    }
+    return $nodes
 }
 
 # Writes the deck and any other files (name, text pairs) into a fresh

@@ -276,6 +276,20 @@ proc transfer::lock_assertion {run from to} {
     return $rise
 }
 
+# REP_LO, FB and REP_HI edges of the REF cycle at the time, each the one
+# nearest to it and within a quarter period
+proc transfer::cycle_edges {run time period} {
+    set edges {}
+    foreach signal {rep_lo fb rep_hi} {
+        set edge [nearest [dict get $run $signal] $time]
+        if {$edge eq "" || abs($edge - $time) > $period / 4.0} {
+            error "no $signal edge within a quarter period of REF at $time ns"
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
 proc transfer::within_window {error_ps} {
     variable lock_window_ps
     expr {$error_ps ne "" && abs($error_ps) <= $lock_window_ps}
@@ -350,14 +364,7 @@ proc transfer::run_figures {run} {
         set sense_sum 0.0
         set span_sum 0.0
         foreach index [dict get $entry measured] {
-            set time [lindex $ref $index]
-            foreach signal {rep_lo fb rep_hi} {
-                set edge [nearest [dict get $run $signal] $time]
-                if {$edge eq "" || abs($edge - $time) > $period / 4.0} {
-                    error "no $signal edge within a quarter period of REF at $time ns"
-                }
-                set $signal $edge
-            }
+            lassign [cycle_edges $run [lindex $ref $index] $period] rep_lo fb rep_hi
             set sense_sum [expr {$sense_sum + 1000.0 * ($fb - $rep_lo)}]
             set span_sum [expr {$span_sum + 1000.0 * ($rep_hi - $rep_lo)}]
         }

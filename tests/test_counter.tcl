@@ -146,12 +146,7 @@ proc counter_model_run {name model odd} {
         append fb_points " [format %.4f $rise]n 0 [format %.4f [expr {$rise + 0.05}]]n 1.8"
         append fb_points " [format %.4f [expr {$rise + 10.0}]]n 1.8 [format %.4f [expr {$rise + 10.05}]]n 0"
     }
-    set codes {}
-    foreach code {n_sense n_span} {
-        for {set bit 23} {$bit >= 0} {incr bit -1} {
-            lappend codes d_$code$bit
-        }
-    }
+    set codes [readout_deck::code_nodes]
     set handle [open $folder/deck.sp w]
     puts $handle [join [list "controller window rule" \
         "vref ref 0 pulse(0 1.8 5n 50p 50p 12.45n 25n)" \
